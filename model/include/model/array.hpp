@@ -1,0 +1,43 @@
+#pragma once
+#include <cstdint>
+#include <vector>
+
+namespace model {
+
+using Word = std::uint64_t;  // bit w holds weight w
+
+struct Vectors {
+  Word sum = 0;    // S
+  Word carry = 0;  // C
+};
+
+Vectors apply_row(const Vectors& in, int row, int md_bits, Word md, bool multiplier_bit);
+
+// S and C leaving each row, row 0 first
+std::vector<Vectors> trace(Word md, Word mr, int md_bits, int mr_bits);
+Vectors final_vectors(Word md, Word mr, int md_bits, int mr_bits);
+
+// Ripple carry-resolution adder over every product weight. A carry out of the top weight is kept
+// in the result, so an overflow shows as a wrong product.
+Word resolve(const Vectors& vectors, int product_bits);
+Word product(Word md, Word mr, int md_bits, int mr_bits);
+
+struct CraSpan {
+  Word carry_weights = 0;  // weights at which the final C is 1 for some pair
+  int low = -1;
+  int high = -1;
+  int width() const { return low < 0 ? 0 : high - low + 1; }
+  bool always_zero(int weight) const { return ((carry_weights >> weight) & 1) == 0; }
+};
+
+CraSpan find_cra_span(int md_bits, int mr_bits);
+
+struct ProductCheck {
+  std::uint64_t pairs = 0;
+  std::uint64_t wrong = 0;
+  Word first_md = 0, first_mr = 0, first_product = 0;  // first wrong pair
+};
+
+ProductCheck check_products(int md_bits, int mr_bits);
+
+}  // namespace model

@@ -1,0 +1,93 @@
+#include "model/array.hpp"
+
+namespace model {
+
+namespace {
+
+int bit(Word vector, int weight) { return static_cast<int>((vector >> weight) & 1); }
+
+Word with_bit(Word vector, int weight, int value) {
+  Word mask = Word{1} << weight;
+  return value ? vector | mask : vector & ~mask;
+}
+
+}  // namespace
+
+Vectors apply_row(const Vectors& in, int row, int md_bits, Word md, bool multiplier_bit) {
+  if (!multiplier_bit) return in;
+
+  Vectors out = in;
+  out.carry = with_bit(out.carry, row, 0);
+  for (int weight = row; weight < row + md_bits; ++weight) {
+    int s = bit(in.sum, weight);
+    int c = bit(in.carry, weight);
+    int a = bit(md, weight - row);
+    out.sum = with_bit(out.sum, weight, s ^ c ^ a);
+    out.carry = with_bit(out.carry, weight + 1, (s & c) | (s & a) | (c & a));
+  }
+  return out;
+}
+
+std::vector<Vectors> trace(Word md, Word mr, int md_bits, int mr_bits) {
+  std::vector<Vectors> rows;
+  Vectors vectors;
+  for (int row = 0; row < mr_bits; ++row) {
+    vectors = apply_row(vectors, row, md_bits, md, bit(mr, row));
+    rows.push_back(vectors);
+  }
+  return rows;
+}
+
+Vectors final_vectors(Word md, Word mr, int md_bits, int mr_bits) {
+  Vectors vectors;
+  for (int row = 0; row < mr_bits; ++row) vectors = apply_row(vectors, row, md_bits, md, bit(mr, row));
+  return vectors;
+}
+
+Word resolve(const Vectors& vectors, int product_bits) {
+  Word result = 0;
+  int carry = 0;
+  for (int weight = 0; weight < product_bits; ++weight) {
+    int s = bit(vectors.sum, weight);
+    int c = bit(vectors.carry, weight);
+    result = with_bit(result, weight, s ^ c ^ carry);
+    carry = (s & c) | (s & carry) | (c & carry);
+  }
+  return with_bit(result, product_bits, carry);
+}
+
+Word product(Word md, Word mr, int md_bits, int mr_bits) {
+  return resolve(final_vectors(md, mr, md_bits, mr_bits), md_bits + mr_bits);
+}
+
+CraSpan find_cra_span(int md_bits, int mr_bits) {
+  CraSpan span;
+  for (Word md = 0; md < (Word{1} << md_bits); ++md)
+    for (Word mr = 0; mr < (Word{1} << mr_bits); ++mr)
+      span.carry_weights |= final_vectors(md, mr, md_bits, mr_bits).carry;
+
+  for (int weight = 0; weight < 64; ++weight) {
+    if (!bit(span.carry_weights, weight)) continue;
+    if (span.low < 0) span.low = weight;
+    span.high = weight;
+  }
+  return span;
+}
+
+ProductCheck check_products(int md_bits, int mr_bits) {
+  ProductCheck check;
+  for (Word md = 0; md < (Word{1} << md_bits); ++md)
+    for (Word mr = 0; mr < (Word{1} << mr_bits); ++mr) {
+      ++check.pairs;
+      Word result = product(md, mr, md_bits, mr_bits);
+      if (result == md * mr) continue;
+      if (check.wrong++ == 0) {
+        check.first_md = md;
+        check.first_mr = mr;
+        check.first_product = result;
+      }
+    }
+  return check;
+}
+
+}  // namespace model
