@@ -1,0 +1,144 @@
+#include "template.hpp"
+
+#include <stdexcept>
+
+#include "geom/layers.hpp"
+#include "geom/rules.hpp"
+
+namespace cells {
+
+namespace layers = geom::layers;
+namespace rules = geom::rules;
+
+void box(Cell& cell, const geom::Layer& layer, Coord x0, Coord y0, Coord x1, Coord y1) {
+  cell.add(layer, geom::Rect{std::min(x0, x1), std::min(y0, y1), std::max(x0, x1), std::max(y0, y1)});
+}
+
+void centred(Cell& cell, const geom::Layer& layer, Coord x, Coord y, Coord width, Coord height) {
+  box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2);
+}
+
+void draw_frame(Cell& cell, Coord width) {
+  if (width <= 0 || width % site_width != 0)
+    throw std::invalid_argument(cell.name() + ": width " + std::to_string(width) + " nm is not a whole number of sites");
+
+  box(cell, layers::prBoundary, 0, 0, width, cell_height);
+  cell.pin(layers::Metal1, {0, -rail_half, width, rail_half}, "VSS");
+  cell.pin(layers::Metal1, {0, cell_height - rail_half, width, cell_height + rail_half}, "VDD");
+
+  // WELLS AND IMPLANTS
+  box(cell, layers::NWell, -nwell_overhang, nwell_bottom, width + nwell_overhang, nwell_top);
+  box(cell, layers::pSD, -psd_overhang, -ptap_psd_half, width + psd_overhang, ptap_psd_half);
+  box(cell, layers::pSD, -psd_overhang, pmos_psd_bottom, width + psd_overhang, pmos_psd_top);
+
+  // TAP STRIPS
+  box(cell, layers::Activ, 0, -tap_half, width, tap_half);
+  box(cell, layers::Activ, 0, ntap_bottom, width, ntap_top);
+  for (Coord x = tap_contact_first; x + rules::Cnt_a / 2 <= width; x += tap_contact_pitch) {
+    active_contact(cell, x, 0);
+    active_contact(cell, x, cell_height);
+  }
+}
+
+void active_contact(Cell& cell, Coord x, Coord y) { centred(cell, layers::Cont, x, y, rules::Cnt_a, rules::Cnt_a); }
+
+void poly_contact(Cell& cell, Coord x, Coord y) {
+  centred(cell, layers::Cont, x, y, rules::Cnt_a, rules::Cnt_a);
+  Coord pad = rules::Cnt_a + 2 * rules::Cnt_d;
+  centred(cell, layers::GatPoly, x, y, pad, pad);
+}
+
+void via1(Cell& cell, Coord x, Coord y) { centred(cell, layers::Via1, x, y, rules::V1_a, rules::V1_a); }
+
+void via2(Cell& cell, Coord x, Coord y) { centred(cell, layers::Via2, x, y, rules::Vn_a, rules::Vn_a); }
+
+namespace {
+void wire(Cell& cell, const geom::Layer& layer, Coord x0, Coord y0, Coord x1, Coord y1, Coord width) {
+  Coord half = width / 2;
+  if (x0 != x1 && y0 != y1) throw std::invalid_argument(cell.name() + ": a wire runs on one axis");
+  box(cell, layer, std::min(x0, x1) - half, std::min(y0, y1) - half, std::max(x0, x1) + half, std::max(y0, y1) + half);
+}
+}  // namespace
+
+void metal1(Cell& cell, Coord x0, Coord y0, Coord x1, Coord y1, Coord width) {
+  wire(cell, layers::Metal1, x0, y0, x1, y1, width);
+}
+
+void metal2(Cell& cell, Coord x0, Coord y0, Coord x1, Coord y1, Coord width) {
+  wire(cell, layers::Metal2, x0, y0, x1, y1, width);
+}
+
+// TRANSISTOR CHAINS
+Element contact(const std::string& node, Coord space) { return {Element::contact, node, 0, space}; }
+
+Element gate(const std::string& device, Coord width, Coord space) { return {Element::gate, device, width, space}; }
+
+Placed draw_chain(Cell& cell, const Chain& chain) {
+  const auto& items = chain.elements;
+  if (items.size() < 3 || items.front().kind != Element::contact || items.back().kind != Element::contact)
+    throw std::invalid_argument(cell.name() + ": a chain starts and ends on a contact");
+
+  constexpr Coord contact_half = rules::Cnt_a / 2;
+  constexpr Coord gate_half = rules::Gat_a / 2;
+  constexpr Coord contact_activ = rules::Cnt_a / 2 + rules::Cnt_c;  // half the Activ around a contact
+  constexpr Coord contact_row = 2 * contact_activ;
+
+  // CENTRES
+  std::vector<Coord> centre(items.size());
+  Placed placed;
+  Coord edge = chain.left + rules::Cnt_c;  // right edge of the previous element
+  for (size_t i = 0; i < items.size(); ++i) {
+    const Element& item = items[i];
+    Coord half = item.kind == Element::contact ? contact_half : gate_half;
+    Coord space = item.space;
+    if (i == 0) {
+      space = 0;
+    } else if (space == 0) {
+      bool both_gates = item.kind == Element::gate && items[i - 1].kind == Element::gate;
+      const Element& device = item.kind == Element::gate ? item : items[i - 1];
+      bool narrow = device.kind == Element::gate && device.width < contact_row && !both_gates;
+      space = both_gates ? gate_to_gate : narrow ? keeper_step_space : contact_to_gate;
+    }
+    centre[i] = edge + space + half;
+    edge = centre[i] + half;
+    if (!placed.x.emplace(item.name, centre[i]).second)
+      throw std::invalid_argument(cell.name() + ": element " + item.name + " appears twice");
+  }
+  placed.right = centre.back() + contact_activ;
+
+  bool nmos = chain.row == Row::nmos;
+  auto band = [&](Coord height, Coord& y0, Coord& y1) {
+    y0 = nmos ? nmos_activ_bottom : pmos_activ_top - height;
+    y1 = nmos ? nmos_activ_bottom + height : pmos_activ_top;
+  };
+
+  for (size_t i = 0; i < items.size(); ++i) {
+    const Element& item = items[i];
+    Coord y0, y1;
+    if (item.kind == Element::contact) {
+      band(contact_row, y0, y1);
+      box(cell, layers::Activ, centre[i] - contact_activ, y0, centre[i] + contact_activ, y1);
+      active_contact(cell, centre[i], nmos ? nmos_contact_y : pmos_contact_y);
+      continue;
+    }
+
+    // a gate of contact width reaches the contact centre, a wider one Act.c past its edge, a narrow one only the contact square
+    auto reach = [&](size_t j, int side) {
+      if (items[j].kind == Element::gate) return (centre[i] + centre[j]) / 2 / rules::grid * rules::grid;
+      if (item.width > contact_row) return centre[i] + side * (gate_half + wide_extension);
+      return item.width == contact_row ? centre[j] : centre[j] - side * contact_activ;
+    };
+    Coord x0 = reach(i - 1, -1), x1 = reach(i + 1, 1);
+    band(item.width, y0, y1);
+    box(cell, layers::Activ, x0, y0, x1, y1);
+    box(cell, layers::GatPoly, centre[i] - gate_half, y0 - rules::Gat_c, centre[i] + gate_half, y1 + rules::Gat_c);
+  }
+  return placed;
+}
+
+Placed place_chain(const Chain& chain) {
+  Cell scratch("scratch");
+  return draw_chain(scratch, chain);
+}
+
+}  // namespace cells
