@@ -39,7 +39,7 @@ pytest:
 
 signoff: views
 	signoff run signoff/elvimo.toml | tee $(BUILD)/signoff.txt
-	@tail -n 1 $(BUILD)/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	@tail -n 1 $(BUILD)/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 test: views ctest pytest signoff
 

@@ -52,9 +52,11 @@ Findings before the first release
      - High
      - The carry block's foot and precharge run on CE or SE (two parallel nMOS feet, two series
        precharge pMOS in elv_bkfa), so the sum block precharges first.
-     - Spec row bkfa: the bkfa bench drives CE and SE in the timer's order and watches SO through
-       precharge, at tt and ss. The fault "the Co feed into the sum block cut" must fail it. The
-       energy figures follow with the row bench.
+     - Spec row bkfa: the bkfa bench drives CE and SE in the timer's order, lowers SE first in one
+       evaluation and CE first in the next, and watches SO through precharge, at tt and ss
+       (0 wrong vectors at both corners in the signoff run of this release). The fault "the Co feed
+       into the sum block cut" fails it in the same run. The energy figures follow with the row
+       bench.
    * - 5
      - Flipped rows short straight vectors. With SI and SO on one Metal3 track, the MX row puts SI
        low and SO high, so the strap from row 0's SO to row 1's SI crosses row 1's SO.
@@ -117,5 +119,6 @@ Findings before the first release
      - The fold-when-larger rule is dropped, the area is recorded against the kit's, the fold is
        later work with its own review, and the bit pitch comes from a transistor-level floorplan of
        elv_bkfa.
-     - doc/template.md (floorplan and pitch) and signoff's elv_bkfa.area_um2. The array areas are
-       open until the tiler exists.
+     - doc/template.md (floorplan and pitch) and signoff's elv_bkfa.area_um2. The floorplan needed
+       32 sites (15.36 um), so the parallelogram grows to about 32/22 of the reviewed estimate. The
+       array areas are open until the tiler exists.

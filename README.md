@@ -28,6 +28,9 @@ logic checks and our benches on extracted netlists at tt and ss. Only a last lin
 specification is `signoff/elvimo.limits.toml` (and `signoff/elvimo_mul8.limits.toml` for the 8x8
 proof), and it is never edited here.
 
+A row in `signoff/pending` whose reason starts with `tool:` marks an item that signoff itself cannot
+judge. The reason says what signoff printed and which of our own tests stands in.
+
 ## Layout of the repository
 
 | Folder | Contents |
