@@ -65,3 +65,21 @@ precharges in 242 to 269 ps at tt and 380 to 420 ps at ss. The agreement is clos
 deserves. The estimate leaves out the keeper, which helps once KO has fallen, and it charges the
 internal nodes fully, although they are still about 0.1 V short when xc reaches 90%. Those two
 errors partly cancel.
+
+## Extracted netlist
+
+The layout adds wiring to xc. In the netlist from `signoff extract signoff/elvimo.toml elv_bkfa` the
+capacitors on xc add up to 3.34 fF, of which 0.19 fF couples to KO. KO falls while xc rises, so we
+count that part twice. The device part of the node, pc and the internal nodes stay as above, and so
+does the current.
+
+| Corner | Q (fC) | I (uA) | t estimated (ps) | t simulated (ps) | Simulated / estimated |
+|---|---|---|---|---|---|
+| ss | 8.39 | 12.6 | 666 | 585 to 595 | 0.88 to 0.89 |
+| tt | 9.59 | 22.7 | 422 | 365 to 371 | 0.86 to 0.88 |
+
+The simulated times come from the bkfa bench of the signoff run on the extracted netlist, for
+SI = CI = 1, A = 0, M = 1 with KI at 0 and at 1, in both precharge orders. The estimate is 12 to 14%
+long, well inside the factor of 1.5 that we set for this comparison. The keeper, which the estimate
+leaves out, helps once KO has fallen, and that accounts for part of the difference. We have not
+separated the rest.
