@@ -50,4 +50,5 @@ judge. The reason says what signoff printed and which of our own tests stands in
 
 The build uses the distribution's cmake, g++ 12 and Boost (Boost.Polygon is header-only). Python
 tests run on Python 3.11 with pytest, and layout pictures use KLayout's Python module from
-`$PYTHON_EXE`.
+`$PYTHON_EXE`. Every package that the design names is served by the distribution or PyPI here, so
+no substitute is used.
