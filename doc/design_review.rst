@@ -120,5 +120,5 @@ Findings before the first release
        later work with its own review, and the bit pitch comes from a transistor-level floorplan of
        elv_bkfa.
      - doc/template.md (floorplan and pitch) and signoff's elv_bkfa.area_um2. The floorplan needed
-       32 sites (15.36 um), so the parallelogram grows to about 32/22 of the reviewed estimate. The
+       32 sites (15.36 um), so the parallelogram grows to about 32/22 of the estimate in finding 13. The
        array areas are open until the tiler exists.
