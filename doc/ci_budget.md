@@ -9,25 +9,27 @@ both runs, so a fresh machine adds its download time to the first line.
 
 | Run | Wall time | CPU time (user + sys) |
 |---|---|---|
-| 8 cores, clean clone of the first elv_bkfa release | 1 min 31 s | 4.0 core-minutes |
-| 2 cores (`taskset -c 0,1`), same commit | 2 min 15 s | 4.1 core-minutes |
+| 8 cores, clean clone of commit 46f0a94 | 1 min 47 s | 4.7 core-minutes |
+| 2 cores (`taskset -c 0,1`), clean clone of commit 9708d5f | 2 min 17 s | 4.2 core-minutes |
+
+The two commits differ only in documents and in how geom/ is configured.
 
 ## Items
 
-Wall times from the same two runs. The signoff checks run in parallel with each other, so their
-times overlap and do not add up to the whole.
+Wall times from clean-clone runs of commit 9708d5f. The signoff checks run in parallel with each
+other, so their times overlap and do not add up to the whole.
 
 | Item | 8 cores | 2 cores | Notes |
 |---|---|---|---|
-| compile (geom, model, cells) | 8 s | 13 s | 0.35 core-minutes |
+| compile (geom, model, cells) | 8 s | 13 s | 0.35 core-minutes, measured apart from CI |
 | cell views, `elv_cells` for elv_bkfa | under 0.01 s | under 0.01 s | budget 5 s for the library |
-| ctest, 18 tests | 1.9 s | 2.0 s | `elv_model check 8` alone takes 0.01 s |
-| pytest, 35 tests | 4.6 s | 4.6 s | |
-| signoff drc | 5 s | 34 s | |
+| ctest, 18 tests | 2.3 s | 2.3 s | `elv_model check 8` alone takes 0.01 s |
+| pytest, 35 tests | 4.9 s | 4.8 s | |
+| signoff drc | 6 s | 37 s | |
 | signoff lvs, pex, lef, original, rebuilt | 1 s or less each | 1 s or less each | |
-| signoff logic | 6 s | 40 s | elv_bkfa at tt and ss |
-| signoff spec | 24 s | 35 s | bkfa bench at tt and ss, model bench |
-| signoff faults | 46 s | 68 s | two planted faults, each a copy built and simulated |
+| signoff logic | 8 s | 32 s | elv_bkfa at tt and ss |
+| signoff spec | 27 s | 33 s | bkfa bench at tt and ss, model bench |
+| signoff faults | 48 s | 73 s | two planted faults, each a copy built and simulated |
 
 Characterisation, the mul4 bench and the routed block are not built yet. Their budgets (2
 core-minutes a cell and corner, 30 core-minutes for mul4 at both corners) stand in the architecture
