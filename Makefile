@@ -1,17 +1,30 @@
-# elvimo build: `make` builds every view of every cell, `make test` runs the tests and sign-off
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 JOBS ?= $(shell nproc)
 BUILD := build
 CMAKE_BUILD := $(BUILD)/cmake
 MODEL := $(CMAKE_BUILD)/model/elv_model
 CELLGEN := $(CMAKE_BUILD)/cells/elv_cells
 CELLS := elv_bkfa
+APT_PACKAGES := cmake g++ make libboost-dev patch
 
-.PHONY: all compile width cells views update test ctest pytest signoff clean
+.PHONY: all setup compile width cells views update test ctest pytest signoff clean
 
 all: views
 
-compile:
+# PACKAGES
+# Only what is missing is installed, so a machine that has everything makes no network call for apt.
+setup:
+	@missing=$$(for package in $(APT_PACKAGES); do \
+	  dpkg-query -W -f='$${Status}\n' $$package 2>/dev/null | grep -qx 'install ok installed' || echo $$package; \
+	done); \
+	if [[ -n $$missing ]]; then \
+	  echo "setup: installing $$missing"; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing; \
+	fi
+	python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+compile: setup
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(CMAKE_BUILD) -j $(JOBS)
 
@@ -29,17 +42,18 @@ views: cells
 
 # copy generated views over the committed ones
 update: views
-	cp $(foreach c,$(CELLS),$(BUILD)/lef/$(c).lef) lef/
+	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
 
 ctest: compile
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
-pytest:
+pytest: setup
 	python3 -m pytest -q tests
 
+# signoff exits 0 only for SIGNOFF PASS or SIGNOFF OPEN
 signoff: views
+	@mkdir -p $(BUILD)
 	signoff run signoff/elvimo.toml | tee $(BUILD)/signoff.txt
-	@tail -n 1 $(BUILD)/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 test: views ctest pytest signoff
 

@@ -3,8 +3,18 @@ elv_bkfa slice through every SI, CI, A, KI and M, with CE and SE in both prechar
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tslot = 12n
-.param tc = 1n
 .param tedge = 50p
+
+* EVAL SCHEDULE
+* Start of each edge, from the beginning of an adding slot
+.param ce1_rise = 1n
+.param se1_rise = 2n
+.param se1_fall = 4.5n
+.param ce1_fall = 5n
+.param ce2_rise = 6.5n
+.param se2_rise = 7.5n
+.param ce2_fall = 9.5n
+.param se2_fall = 10n
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -26,12 +36,13 @@ Xbm m m_src vdd 0 sg13g2_buf_1
 Xbmb mb mb_src vdd 0 sg13g2_buf_1
 
 * EVAL LINES
-* Each adding slot evaluates twice. SE falls first in the first evaluation and CE first in the second,
-* which is the order of the row timer's falling edges.
-Vce1 ce ce2 PULSE(0 {vdd} {16*tslot + 1n} {tedge} {tedge} {4n - tedge} {tslot})
-Vce2 ce2 0 PULSE(0 {vdd} {16*tslot + 6.5n} {tedge} {tedge} {3n - tedge} {tslot})
-Vse1 se se2 PULSE(0 {vdd} {16*tslot + 1n + tc} {tedge} {tedge} {3.5n - tc - tedge} {tslot})
-Vse2 se2 0 PULSE(0 {vdd} {16*tslot + 6.5n + tc} {tedge} {tedge} {3.5n - tc - tedge} {tslot})
+* Each adding slot evaluates twice. Only the first evaluation follows the row timer, with SE falling
+* before CE. The second lowers CE first, out of the timer's order, and the carry block's CE-or-SE foot
+* must hold the carry node through it.
+Vce1 ce ce2 PULSE(0 {vdd} {16*tslot + ce1_rise} {tedge} {tedge} {ce1_fall - ce1_rise - tedge} {tslot})
+Vce2 ce2 0 PULSE(0 {vdd} {16*tslot + ce2_rise} {tedge} {tedge} {ce2_fall - ce2_rise - tedge} {tslot})
+Vse1 se se2 PULSE(0 {vdd} {16*tslot + se1_rise} {tedge} {tedge} {se1_fall - se1_rise - tedge} {tslot})
+Vse2 se2 0 PULSE(0 {vdd} {16*tslot + se2_rise} {tedge} {tedge} {se2_fall - se2_rise - tedge} {tslot})
 
 * SLICE UNDER TEST
 Xdut si ci a ki ce se m mb so co ko vdd 0 elv_bkfa

@@ -1,7 +1,8 @@
 import os
 import sys
-from bisect import bisect_left, bisect_right
 from pathlib import Path
+
+from waves import BenchError, read_waves
 
 DATA = "bkfa.dat"
 LEVEL = 0.1         # share of VDD an output may sit off its rail
@@ -12,84 +13,11 @@ COLUMNS = {
     "ce": "v(ce)", "se": "v(se)", "so": "v(so)", "co": "v(co)", "ko": "v(ko)", "sum": "v(xdut.sum)",
 }
 INPUTS = ("si", "ci", "a", "ki", "m")
+OUTPUTS = ("so", "co", "ko")
 
 
-class BenchError(Exception):
-    pass
-
-
-# WAVEFORMS
-
-def read_waves(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}")
-    if len(lines) < 3:
-        raise BenchError(f"{path} holds no waveform")
-
-    names = lines[0].split()
-    missing = [column for column in ["time", *COLUMNS.values()] if column not in names]
-    if missing:
-        raise BenchError(f"{path} has no column {', '.join(missing)}")
-
-    columns = [[] for _ in names]
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise BenchError(f"{path} line {number} has {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path} line {number} is not numeric")
-        for column, value in zip(columns, values):
-            column.append(value)
-
-    waves = {name: column for name, column in zip(names, columns)}
-    time = waves["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise BenchError(f"{path} time does not increase")
-    return Waves(time, {key: waves[column] for key, column in COLUMNS.items()})
-
-
-class Waves:
-    def __init__(self, time, signals):
-        self.time = time
-        self.signals = signals
-        self.vdd = signals["vdd"][0]
-        if not 0.5 < self.vdd < 2.0:
-            raise BenchError(f"supply reads {self.vdd} V")
-
-    def at(self, name, t):
-        time, values = self.time, self.signals[name]
-        index = bisect_left(time, t)
-        if index == 0:
-            return values[0]
-        if index == len(time):
-            return values[-1]
-        t0, t1 = time[index - 1], time[index]
-        return values[index - 1] + (values[index] - values[index - 1]) * (t - t0) / (t1 - t0)
-
-    def span(self, name, start, stop):
-        """Least and greatest value over [start, stop], the ends interpolated."""
-        values = self.signals[name]
-        inside = values[bisect_left(self.time, start):bisect_right(self.time, stop)]
-        ends = [self.at(name, start), self.at(name, stop)]
-        return min(inside + ends), max(inside + ends)
-
-    def crossings(self, name, share, rising, start=None, stop=None):
-        level = share * self.vdd
-        time, values = self.time, self.signals[name]
-        first_index = 1 if start is None else max(1, bisect_left(time, start))
-        last_index = len(time) if stop is None else min(len(time), bisect_right(time, stop) + 1)
-        found = []
-        for index in range(first_index, last_index):
-            before, after = values[index - 1], values[index]
-            if rising and before < level <= after or not rising and before > level >= after:
-                t = time[index - 1] + (time[index] - time[index - 1]) * (level - before) / (after - before)
-                if (start is None or t >= start) and (stop is None or t <= stop):
-                    found.append(t)
-        return found
+def read(folder):
+    return read_waves(Path(folder) / DATA, COLUMNS)
 
 
 # ROW RULE
@@ -101,10 +29,84 @@ def expected(si, ci, a, ki, m):
     return {"so": si, "co": ci, "ko": 0}
 
 
+def state(key):
+    return " ".join(f"{name.upper()} {bit}" for name, bit in zip(INPUTS, key))
+
+
 def first(times, what):
     if not times:
         raise BenchError(f"no {what}")
     return times[0]
+
+
+def logic_level(waves, name, t):
+    share = waves.at(name, t) / waves.vdd
+    if share <= LEVEL:
+        return 0
+    if share >= 1 - LEVEL:
+        return 1
+    raise BenchError(f"{name.upper()} at {share:.2f} of VDD at {t * 1e9:.3f} ns, neither 0 nor 1")
+
+
+# SLOTS
+
+class Evaluation:
+    """One CE pulse of an adding slot, from its rise at start to the next rise or the slot end at stop."""
+
+    def __init__(self, waves, start, stop):
+        after = f"after {start * 1e9:.3f} ns"
+        ce_fall = first(waves.crossings("ce", 1 - LEVEL, False, start, stop), f"CE fall {after}")
+        se_fall = first(waves.crossings("se", 1 - LEVEL, False, start, stop), f"SE fall {after}")
+        self.start, self.stop = start, stop
+        self.precharge = min(ce_fall, se_fall)
+        self.se_rise = first(waves.crossings("se", 0.5, True, start, self.precharge), f"SE rise {after}")
+        self.se_fall = se_fall
+        self.sample = self.precharge - GUARD
+        self.falls_first = "SE" if se_fall < ce_fall else "CE" if ce_fall < se_fall else None
+
+
+class Slot:
+    """One input state, from one SI edge to the next."""
+
+    def __init__(self, key, start, stop, evaluations):
+        self.key, self.start, self.stop = key, start, stop
+        self.evaluations = evaluations
+
+        # An adding slot is read at its first evaluation, which follows the row timer's order.
+        self.sample = evaluations[0].sample if evaluations else stop - GUARD
+
+
+def slots(waves):
+    edges = sorted(waves.crossings("si", 0.5, True) + waves.crossings("si", 0.5, False))
+    bounds = [waves.time[0], *edges, waves.time[-1]]
+    found = {}
+
+    for start, stop in zip(bounds, bounds[1:]):
+        key = tuple(logic_level(waves, name, stop - GUARD) for name in INPUTS)
+        if logic_level(waves, "mb", stop - GUARD) == key[-1]:
+            raise BenchError(f"M and MB equal before {stop * 1e9:.3f} ns")
+        if key in found:
+            raise BenchError(f"{state(key)} in two slots, the second before {stop * 1e9:.3f} ns")
+        rises = waves.crossings("ce", 0.5, True, start, stop)
+
+        if not key[-1]:
+            if rises:
+                raise BenchError(f"CE rose in a dormant slot at {rises[0] * 1e9:.3f} ns")
+            found[key] = Slot(key, start, stop, [])
+            continue
+
+        if not rises:
+            raise BenchError(f"no CE rise in the adding slot before {stop * 1e9:.3f} ns")
+        evaluations = [Evaluation(waves, rise, after) for rise, after in zip(rises, [*rises[1:], stop])]
+        orders = {evaluation.falls_first for evaluation in evaluations}
+        for edge in ("SE", "CE"):
+            if edge not in orders:
+                raise BenchError(f"no evaluation at {state(key)} lowers {edge} first")
+        found[key] = Slot(key, start, stop, evaluations)
+
+    if len(found) != COMBINATIONS:
+        raise BenchError(f"{len(found)} of {COMBINATIONS} input combinations simulated")
+    return list(found.values())
 
 
 # JUDGING
@@ -112,7 +114,6 @@ def first(times, what):
 class Verdict:
     def __init__(self):
         self.wrong = {}
-        self.seen = set()
         self.so_excursion = 0.0
         self.precharge_residue = 0.0
         self.dormant_ko = 0.0
@@ -123,98 +124,64 @@ class Verdict:
         self.wrong.setdefault(key, []).append(text)
 
 
-def logic_level(waves, name, t):
-    value = waves.at(name, t) / waves.vdd
-    if value <= LEVEL:
-        return 0
-    if value >= 1 - LEVEL:
-        return 1
-    raise BenchError(f"input {name} at {value:.2f} of VDD at {t * 1e9:.3f} ns")
-
-
-def check_outputs(waves, verdict, key, t, want, phase):
-    for name, bit in want.items():
+def check_outputs(waves, verdict, key, t, phase):
+    for name, bit in expected(*key).items():
         share = waves.at(name, t) / waves.vdd
         if abs(share - bit) > LEVEL:
             verdict.fault(key, f"{name.upper()} at {share:.2f} of VDD after {phase}, expected {bit}")
 
 
-def judge_dormant(waves, verdict, key, start, stop):
-    check_outputs(waves, verdict, key, stop - GUARD, expected(*key), "bypass")
-    ko_high = waves.span("ko", start, stop)[1] / waves.vdd
+def judge_dormant(waves, verdict, slot):
+    check_outputs(waves, verdict, slot.key, slot.sample, "bypass")
+    ko_high = waves.span("ko", slot.start, slot.stop)[1] / waves.vdd
     verdict.dormant_ko = max(verdict.dormant_ko, ko_high)
     if ko_high > LEVEL:
-        verdict.fault(key, f"KO rose to {ko_high:.2f} of VDD in a dormant row")
+        verdict.fault(slot.key, f"KO rose to {ko_high:.2f} of VDD in a dormant row")
 
 
-def judge_cycle(waves, verdict, key, start, stop):
-    """One evaluation from the CE rise at start, precharged again by stop."""
+def judge_evaluation(waves, verdict, key, evaluation):
     want = expected(*key)
-    falls = waves.crossings("ce", 1 - LEVEL, False, start, stop) + waves.crossings("se", 1 - LEVEL, False, start, stop)
-    precharge = first(sorted(falls), f"CE or SE fall after {start * 1e9:.3f} ns")
-    se_rise = first(waves.crossings("se", 0.5, True, start, precharge), f"SE rise after {start * 1e9:.3f} ns")
-    se_fall = first(waves.crossings("se", 1 - LEVEL, False, se_rise, stop), f"SE fall after {se_rise * 1e9:.3f} ns")
-
-    sample = precharge - GUARD
-    check_outputs(waves, verdict, key, sample, want, "evaluation")
+    sample = evaluation.sample
+    check_outputs(waves, verdict, key, sample, "evaluation")
 
     # SO must hold its evaluated level until SE has started to fall
     level = waves.at("so", sample)
-    low, high = waves.span("so", sample, se_fall)
+    low, high = waves.span("so", sample, evaluation.se_fall)
     excursion = max(level - low, high - level) / waves.vdd
     verdict.so_excursion = max(verdict.so_excursion, excursion)
     if excursion > LEVEL:
         verdict.fault(key, f"SO moved {excursion:.2f} of VDD before SE fell")
 
     for name in ("ko", "sum"):
-        residue = waves.at(name, stop - GUARD) / waves.vdd
+        residue = waves.at(name, evaluation.stop - GUARD) / waves.vdd
         verdict.precharge_residue = max(verdict.precharge_residue, residue)
         if residue > LEVEL:
             verdict.fault(key, f"{name.upper()} at {residue:.2f} of VDD after precharge")
 
     if want["ko"]:
-        settled = waves.crossings("ko", 1 - LEVEL, True, start, sample)
+        settled = waves.crossings("ko", 1 - LEVEL, True, evaluation.start, sample)
         if settled:
-            verdict.ko_delay = max(verdict.ko_delay, settled[-1] - start)
+            verdict.ko_delay = max(verdict.ko_delay, settled[-1] - evaluation.start)
     if want["so"]:
-        settled = waves.crossings("so", 1 - LEVEL, True, se_rise, sample)
+        settled = waves.crossings("so", 1 - LEVEL, True, evaluation.se_rise, sample)
         if settled:
-            verdict.so_delay = max(verdict.so_delay, settled[-1] - se_rise)
+            verdict.so_delay = max(verdict.so_delay, settled[-1] - evaluation.se_rise)
 
 
 def judge(waves):
     verdict = Verdict()
-    edges = sorted(waves.crossings("si", 0.5, True) + waves.crossings("si", 0.5, False))
-    bounds = [waves.time[0], *edges, waves.time[-1]]
-
-    for start, stop in zip(bounds, bounds[1:]):
-        key = tuple(logic_level(waves, name, stop - GUARD) for name in INPUTS)
-        if logic_level(waves, "mb", stop - GUARD) == key[-1]:
-            raise BenchError(f"M and MB equal before {stop * 1e9:.3f} ns")
-        verdict.seen.add(key)
-        rises = waves.crossings("ce", 0.5, True, start, stop)
-
-        if not key[-1]:
-            if rises:
-                raise BenchError(f"CE rose in a dormant slot at {rises[0] * 1e9:.3f} ns")
-            judge_dormant(waves, verdict, key, start, stop)
-            continue
-
-        if not rises:
-            raise BenchError(f"no CE rise in the adding slot before {stop * 1e9:.3f} ns")
-        for rise, after in zip(rises, [*rises[1:], stop]):
-            judge_cycle(waves, verdict, key, rise, after)
-
-    if len(verdict.seen) != COMBINATIONS:
-        raise BenchError(f"{len(verdict.seen)} of {COMBINATIONS} input combinations simulated")
+    for slot in slots(waves):
+        if not slot.evaluations:
+            judge_dormant(waves, verdict, slot)
+        for evaluation in slot.evaluations:
+            judge_evaluation(waves, verdict, slot.key, evaluation)
     return verdict
 
 
 def report(verdict):
     for key in sorted(verdict.wrong):
-        inputs = " ".join(f"{name.upper()} {bit}" for name, bit in zip(INPUTS, key))
         for text in verdict.wrong[key]:
-            print(f"wrong at {inputs}: {text}")
+            print(f"wrong at {state(key)}: {text}")
     print(f"wrong_outputs = {len(verdict.wrong)}")
     print(f"so_excursion_pct = {100 * verdict.so_excursion:.2f}")
     print(f"precharge_residue_pct = {100 * verdict.precharge_residue:.2f}")
@@ -229,7 +196,7 @@ def main(argv):
         print("bkfa_post: no run folder (SIGNOFF_DIR unset)", file=sys.stderr)
         return 1
     try:
-        verdict = judge(read_waves(Path(folder) / DATA))
+        verdict = judge(read(folder))
     except BenchError as error:
         print(f"bkfa_post: {error}", file=sys.stderr)
         return 1

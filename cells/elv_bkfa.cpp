@@ -1,317 +1,387 @@
 #include "elv_bkfa.hpp"
 
+#include <algorithm>
 #include <iostream>
 
 #include "geom/layers.hpp"
-#include "geom/rules.hpp"
 
 namespace cells {
 
 namespace layers = geom::layers;
-namespace rules = geom::rules;
 
 namespace {
 
 // DEVICE WIDTHS
-constexpr Coord w_n = 300;         // every nMOS
-constexpr Coord w_p = 300;         // precharge, foot and mux pMOS
-constexpr Coord w_keeper = 150;    // keepers of the carry and sum nodes
-constexpr Coord w_inverter = 450;  // pMOS of the KO and sum inverters
+constexpr Coord nmos_width = 300;      // every nMOS
+constexpr Coord pmos_width = 300;      // precharge, foot and mux pMOS
+constexpr Coord keeper_width = 150;    // keepers of the carry and sum nodes
+constexpr Coord keeper_length = 450;   // inner keeper pMOS, so the stacks win twice over at sf_cold
+constexpr Coord inverter_width = 450;  // pMOS of the KO and sum inverters
 
-// MIDDLE BAND
-constexpr Coord l1 = level(1), l2 = level(2), l3 = level(3), l4 = level(4), l5 = level(5);
-constexpr Coord keeper_contact_y = 2890;  // under the narrow keeper Activ, above the band
-constexpr Coord jog_bottom = 1400;        // poly crossover of the muxes
-constexpr Coord jog_top = jog_bottom + 130;
-constexpr Coord nmos_poly_top = nmos_activ_bottom + w_n + rules::Gat_c;
-constexpr Coord pmos_poly_bottom = pmos_activ_top - w_p - rules::Gat_c;
+// WIRE AND PAD SIZES
+constexpr Coord gate_half = rules::Gat_a / 2;
+constexpr Coord wire_half = rules::M1_a / 2;
+constexpr Coord track_half = rules::Mn_a / 2;
+constexpr Coord contact_side = rules::Cnt_a / 2 + rules::M1_c;    // Metal1 beside a contact
+constexpr Coord contact_end = rules::Cnt_a / 2 + rules::M1_c1;    // Metal1 end cap over a contact
+constexpr Coord via_side = rules::V1_a / 2 + rules::V1_c;         // Metal1 beside a Via1
+constexpr Coord via_end = rules::V1_a / 2 + rules::V1_c1;         // Metal1 end cap over a Via1
+constexpr Coord via_metal2_end = rules::V1_a / 2 + rules::Mn_c1;  // Metal2 end cap over a Via1
+constexpr Coord square_pad = 300;                                 // M1.d
+constexpr Coord narrow_pad_length = 430;                          // M1.d at 2 * via_side wide
+constexpr Coord lone_pad_half_width = 185, lone_pad_half_height = 125;  // M1.d
+constexpr Coord stack_half_width = 150;                           // Mn.c1 and Vn.c1 past the Via1 and Via2
+constexpr Coord stack_height = rules::Mn_d / (2 * stack_half_width);  // Mn.d
+constexpr Coord ki_piece_length = 750;                            // Mn.d on its own
+constexpr Coord cap_overlap = 10;                                 // band poly into the gate end caps
+static_assert(square_pad * square_pad >= rules::M1_d);
+static_assert(2 * via_side * narrow_pad_length >= rules::M1_d);
+static_assert(4 * lone_pad_half_width * lone_pad_half_height >= rules::M1_d);
+static_assert(stack_half_width >= via_metal2_end && stack_half_width >= rules::Vn_a / 2 + rules::Vn_c1);
+static_assert(ki_piece_length * rules::Mn_a >= rules::Mn_d);
+
+// PLACEMENT
+constexpr Coord side_activ = 120;           // Act.b / 2 or more from the side
+constexpr Coord fs_gap = 230;               // over Act.b, so the A tap clears the xs strap
+constexpr Coord keeper_contact_y = 2890;    // Cnt.e under the narrow keeper Activ, above the band
+constexpr Coord jog_bottom = 1400;          // Gat.b over the poly contacts at level 1
+constexpr Coord jog_top = jog_bottom + rules::Gat_a;
+constexpr Coord nmos_poly_top = nmos_activ_bottom + nmos_width + rules::Gat_c;
+constexpr Coord pmos_poly_bottom = pmos_activ_top - pmos_width - rules::Gat_c;
 
 // Drawing helpers bound to one cell.
 struct Draw {
-  Cell& c;
+  Cell& cell;
 
-  void poly(Coord x, Coord y0, Coord y1) const { box(c, layers::GatPoly, x - 65, y0, x + 65, y1); }
+  void poly(Coord x, Coord y0, Coord y1) const { box(cell, layers::GatPoly, x - gate_half, y0, x + gate_half, y1); }
+  // poly through the band from the nMOS to the pMOS gate
+  void poly_full(Coord x) const { poly(x, nmos_poly_top - cap_overlap, pmos_poly_bottom + cap_overlap); }
 
   // nMOS gate poly up to a contact at y, pMOS gate poly down to it
-  void gate_up(Coord x, Coord y) const { poly(x, nmos_poly_top - 10, y); }
-  void gate_down(Coord x, Coord y) const { poly(x, y, pmos_poly_bottom + 10); }
+  void gate_up(Coord x, Coord y) const { poly(x, nmos_poly_top - cap_overlap, y); }
+  void gate_down(Coord x, Coord y) const { poly(x, y, pmos_poly_bottom + cap_overlap); }
 
-  // poly contact with a 0.30 um square of Metal1 and a Via1 to the track at y
+  // poly contact with a square of Metal1 and a Via1 to the track at y
   void tap(Coord x, Coord y) const {
-    poly_contact(c, x, y);
-    centred(c, layers::Metal1, x, y, 300, 300);
-    via1(c, x, y);
+    poly_contact(cell, x, y);
+    centred(cell, layers::Metal1, x, y, square_pad, square_pad);
+    via1(cell, x, y);
   }
   // poly contact with a narrow Via1 pad that reaches up (or down) for area
   void tap_narrow(Coord x, Coord y, bool up) const {
-    poly_contact(c, x, y);
-    box(c, layers::Metal1, x - 105, up ? y - 145 : y - 285, x + 105, up ? y + 285 : y + 145);
-    via1(c, x, y);
+    constexpr Coord reach = narrow_pad_length - via_end;
+    poly_contact(cell, x, y);
+    box(cell, layers::Metal1, x - via_side, up ? y - via_end : y - reach, x + via_side, up ? y + reach : y + via_end);
+    via1(cell, x, y);
   }
   // poly contact on a Metal1 lane, with vertical end caps
   void lane_contact(Coord x, Coord y) const {
-    poly_contact(c, x, y);
-    centred(c, layers::Metal1, x, y, 160, 260);
+    poly_contact(cell, x, y);
+    centred(cell, layers::Metal1, x, y, rules::M1_a, 2 * contact_end);
   }
-  void lane(Coord x0, Coord x1, Coord y) const { metal1(c, x0, y, x1, y); }
+  void lane(Coord x0, Coord x1, Coord y) const { metal1(cell, x0, y, x1, y); }
 
   // Metal1 from a diffusion contact into the band
-  void strap_up(Coord x, Coord y) const { box(c, layers::Metal1, x - 80, nmos_contact_y - 130, x + 80, y + 80); }
-  void strap_down(Coord x, Coord y) const { box(c, layers::Metal1, x - 80, y - 80, x + 80, pmos_contact_y + 130); }
+  void strap_up(Coord x, Coord y) const {
+    box(cell, layers::Metal1, x - wire_half, nmos_contact_y - contact_end, x + wire_half, y + wire_half);
+  }
+  void strap_down(Coord x, Coord y) const {
+    box(cell, layers::Metal1, x - wire_half, y - wire_half, x + wire_half, pmos_contact_y + contact_end);
+  }
   void strap_full(Coord x) const {
-    box(c, layers::Metal1, x - 80, nmos_contact_y - 130, x + 80, pmos_contact_y + 130);
+    box(cell, layers::Metal1, x - wire_half, nmos_contact_y - contact_end, x + wire_half, pmos_contact_y + contact_end);
   }
   // end caps across the row keep these below the band
-  void to_vss(Coord x) const { box(c, layers::Metal1, x - 130, 0, x + 130, nmos_contact_y + 80); }
-  void to_vdd(Coord x) const { box(c, layers::Metal1, x - 130, pmos_contact_y - 80, x + 130, cell_height); }
+  void to_vss(Coord x) const {
+    box(cell, layers::Metal1, x - contact_end, 0, x + contact_end, nmos_contact_y + contact_side);
+  }
+  void to_vdd(Coord x) const {
+    box(cell, layers::Metal1, x - contact_end, pmos_contact_y - contact_side, x + contact_end, cell_height);
+  }
 
-  // Via1 on a diffusion contact, to the Metal2 over the row; a lone pad is wide for its area
+  // Metal1 pad for a Via1 at (x, y), narrow or wide enough for area on its own
+  void via_pad(Coord x, Coord y) const {
+    box(cell, layers::Metal1, x - via_side, y - via_end, x + via_side, y + via_end);
+  }
+  void lone_pad(Coord x, Coord y) const {
+    box(cell, layers::Metal1, x - lone_pad_half_width, y - lone_pad_half_height, x + lone_pad_half_width,
+        y + lone_pad_half_height);
+  }
+
+  // Via1 on a diffusion contact, to the Metal2 over the row
   void via_n(Coord x, bool on_strap = false) const {
-    if (on_strap)
-      box(c, layers::Metal1, x - 105, track_n - 145, x + 105, track_n + 145);
-    else
-      box(c, layers::Metal1, x - 185, track_n - 125, x + 185, track_n + 125);
-    via1(c, x, track_n);
+    on_strap ? via_pad(x, track_n) : lone_pad(x, track_n);
+    via1(cell, x, track_n);
   }
   void via_p(Coord x, bool on_strap = false) const {
-    if (on_strap)
-      box(c, layers::Metal1, x - 105, track_p - 145, x + 105, track_p + 145);
-    else
-      box(c, layers::Metal1, x - 185, track_p - 125, x + 185, track_p + 125);
-    via1(c, x, track_p);
+    on_strap ? via_pad(x, track_p) : lone_pad(x, track_p);
+    via1(cell, x, track_p);
   }
+
+  // Metal2 between two Via1 on one track
+  void run(Coord x0, Coord x1, Coord y) const {
+    box(cell, layers::Metal2, x0 - via_metal2_end, y - track_half, x1 + via_metal2_end, y + track_half);
+  }
+
   // Metal2 square of area for a Via1 and Via2 stack to a Metal3 pin
   void stack_n(Coord x) const {
-    via2(c, x, track_n);
-    box(c, layers::Metal2, x - 150, track_n - 380, x + 150, track_n + 100);
+    via2(cell, x, track_n);
+    box(cell, layers::Metal2, x - stack_half_width, track_n + track_half - stack_height, x + stack_half_width,
+        track_n + track_half);
   }
 
   void pin3(Coord x, const std::string& net) const {
-    c.pin(layers::Metal3, {x - 100, metal3_pin_inset, x + 100, cell_height - metal3_pin_inset}, net);
+    constexpr Coord half = metal3_pin_width / 2;
+    cell.pin(layers::Metal3, {x - half, metal3_pin_inset, x + half, cell_height - metal3_pin_inset}, net);
+  }
+
+  // Bypass mux gates on two columns, each named by its nMOS gate. The nMOS of m_column and the pMOS of
+  // mb_column take M, the latter through Metal1 down to the M track. MB crosses over in poly from the
+  // pMOS of m_column to the nMOS of mb_column.
+  void mux(Coord m_column, Coord mb_column) const {
+    gate_up(m_column, track_m);
+    tap_narrow(m_column, track_m, true);
+    poly(m_column, jog_bottom, pmos_poly_bottom + cap_overlap);
+    box(cell, layers::GatPoly, std::min(m_column, mb_column) - gate_half, jog_bottom,
+        std::max(m_column, mb_column) + gate_half, jog_top);
+    poly(mb_column, nmos_poly_top - cap_overlap, jog_top);
+    tap_narrow(m_column, track_mb, true);
+
+    gate_down(mb_column, track_mb);
+    poly_contact(cell, mb_column, track_mb);
+    box(cell, layers::Metal1, mb_column - via_side, track_m - via_end, mb_column + via_side, track_mb + via_end);
+    via1(cell, mb_column, track_m);
   }
 };
 
 }  // namespace
 
 std::unique_ptr<Cell> build_elv_bkfa(bool dump) {
-  auto cell = std::make_unique<Cell>("elv_bkfa");
-  Cell& c = *cell;
-  Draw d{c};
-  std::map<std::string, Coord> x;
+  auto result = std::make_unique<Cell>("elv_bkfa");
+  Cell& cell = *result;
+  Draw draw{cell};
+  Positions x;
   auto keep = [&](const Placed& placed) {
-    x.insert(placed.x.begin(), placed.x.end());
+    x.add(placed.x);
     return placed.right;
+  };
+  // A keeper pair's poly square runs from the outer edge of one gate to the outer edge of the other. Its
+  // contact is centred on the gap between the gates, so the pad overlaps both gates however long they are.
+  struct KeeperPair {
+    Coord left, right, contact;
+  };
+  auto keeper_pair = [&](const std::string& left, const std::string& right) {
+    const Span &first = x.span(left), &second = x.span(right);
+    return KeeperPair{first.left, second.right, (first.right + second.left) / 2 / rules::grid * rules::grid};
   };
 
   // PMOS ROW, LEFT
-  // The carry precharge, KO inverter and carry keepers share one strip.
-  keep(draw_chain(c, {Row::pmos, 120,
-                      {contact("KO_p"), gate("MPIC", w_inverter, strap_space), contact("VDD_a"), gate("MPC1", w_p),
-                       gate("MPC2", w_p, 380), contact("xc_p", strap_space), gate("MPKC2", w_keeper),
-                       gate("MPKC1", w_keeper), contact("VDD_b")}}));
-  Coord keeper_ko = x["xc_p"] + 440;
+  // The carry precharge, KO inverter and carry keepers share one strip. MPC1 and MPC2 are spaced as if a
+  // contact lay between them, so they line up with the CE and SE feet across fc_a.
+  keep(draw_chain(cell, {Row::pmos, side_activ,
+                         {contact("KO_p"), gate("MPIC", inverter_width, strap_space), contact("VDD_a"),
+                          gate("MPC1", pmos_width), gate("MPC2", pmos_width, 2 * rules::Cnt_f + rules::Cnt_a),
+                          contact("xc_p", strap_space), gate("MPKC2", keeper_width, 0, keeper_length), gate("MPKC1", keeper_width),
+                          contact("VDD_b")}}));
+  KeeperPair carry_keepers = keeper_pair("MPKC2", "MPKC1");
 
   // NMOS ROW
-  keep(draw_chain(c, {Row::nmos, 120,
-                      {contact("KO_n"), gate("MNIC", w_n, strap_space), contact("VSS_a"), gate("MNFC1", w_n),
-                       contact("fc_a"), gate("MNFC2", w_n), contact("VSS_b")}}));
-  // the first carry gate and its tap keep clear of the carry keepers above
-  Coord right = keep(draw_chain(
-      c, {Row::nmos, x["xc_p"] + 990 - 405,
-          {contact("fc_b"), gate("MNC2", w_n), gate("MNC1", w_n, uncontacted_space), contact("xc_n", strap_space),
-           gate("MNC3", w_n, strap_space), contact("nc2_a"), gate("MNC4", w_n), contact("fc_c"), gate("MNC5", w_n),
-           contact("nc2_b")}}));
-  Coord a_pin = x["nc2_b"] + 400;
-  right = keep(draw_chain(
-      c, {Row::nmos, a_pin + 355,
-          {contact("fs_a"), gate("MNS7", w_n), contact("ns3_a"), gate("MNS6", w_n), contact("fs_b"), gate("MNS5", w_n),
-           contact("ns3_b"), gate("MNS4", w_n), contact("xs_n"), gate("MNS1", w_n),
-           gate("MNS2", w_n, uncontacted_space), gate("MNS3", w_n, uncontacted_space), contact("fs_c")}}));
-  // the gap keeps the A tap clear of the xs strap from the pMOS row
-  right = keep(draw_chain(
-      c, {Row::nmos, right + 230,
-          {contact("fs_d"), gate("MNFS", w_n), contact("VSS_c"), gate("MNIS", w_n), contact("sum_n", strap_space),
-           gate("MNMS1", w_n, strap_space), contact("SO_n", strap_space), gate("MNMS2", w_n, strap_space),
-           contact("SI_n", strap_space)}}));
-  Coord mux_left = right + 210;
-  right = keep(draw_chain(c, {Row::nmos, mux_left,
-                              {contact("CI_n"), gate("MNMC2", w_n, strap_space), contact("CO_n", strap_space),
-                               gate("MNMC1", w_n, strap_space), contact("KI_n", strap_space)}}));
-  Coord width = (right + 105 + site_width - 1) / site_width * site_width;
+  keep(draw_chain(cell, {Row::nmos, side_activ,
+                         {contact("KO_n"), gate("MNIC", nmos_width, strap_space), contact("VSS_a"),
+                          gate("MNFC1", nmos_width), contact("fc_a"), gate("MNFC2", nmos_width), contact("VSS_b")}}));
 
-  // PMOS ROW, RIGHT
+  // The first carry gate's tap at level 5 keeps Gat.b from the carry keepers' poly square.
+  std::vector<Element> carry_strip = {
+      contact("fc_b"), gate("MNC2", nmos_width), gate("MNC1", nmos_width, uncontacted_space),
+      contact("xc_n", strap_space), gate("MNC3", nmos_width, strap_space), contact("nc2_a"), gate("MNC4", nmos_width),
+      contact("fc_c"), gate("MNC5", nmos_width), contact("nc2_b")};
+  Coord first_carry_gate = carry_keepers.right + rules::Gat_b + poly_pad / 2;
+  keep(draw_chain(cell, {Row::nmos, first_carry_gate - place_chain({Row::nmos, 0, carry_strip}).x.at("MNC2"),
+                         carry_strip}));
+
+  // The fs Metal2 keeps Mn.b from the A pin's stack.
+  // A's Metal1 keeps M1.b from the nc2 strap.
+  Coord a_pin = x.at("nc2_b") + wire_half + rules::M1_b + via_side;
+  Coord right = keep(draw_chain(
+      cell, {Row::nmos, a_pin + stack_half_width + rules::Mn_b + via_metal2_end - contact_activ_half,
+             {contact("fs_a"), gate("MNS7", nmos_width), contact("ns3_a"), gate("MNS6", nmos_width), contact("fs_b"),
+              gate("MNS5", nmos_width), contact("ns3_b"), gate("MNS4", nmos_width), contact("xs_n"),
+              gate("MNS1", nmos_width), gate("MNS2", nmos_width, uncontacted_space),
+              gate("MNS3", nmos_width, uncontacted_space), contact("fs_c")}}));
+
+  // The sum strip hangs from sum_n, so the foot and inverter chain moves right until the xs strap
+  // keeps M1.b from the A lane contact on MNS3 below it.
   // The sum keepers sit between xs and the inverter so that sum reaches its strap without crossing xs.
   std::vector<Element> sum_strip = {
-      contact("VDD_c"), gate("MPS1", w_p), contact("xs_p", strap_space), gate("MPKS2", w_keeper),
-      gate("MPKS1", w_keeper), contact("VDD_d"), gate("MPIS", w_inverter), contact("sum_p", strap_space),
-      gate("MPMS1", w_p, strap_space), contact("SO_p", strap_space), gate("MPMS2", w_p, strap_space),
-      contact("SI_p", strap_space)};
-  Coord sum_offset = place_chain({Row::pmos, 0, sum_strip}).x.at("sum_p");
-  keep(draw_chain(c, {Row::pmos, x["sum_n"] - sum_offset, sum_strip}));
-  keep(draw_chain(c, {Row::pmos, mux_left,
-                      {contact("CI_p"), gate("MPMC2", w_p, strap_space), contact("CO_p", strap_space),
-                       gate("MPMC1", w_p, strap_space), contact("KI_p", strap_space)}}));
-  Coord keeper_sum = x["xs_p"] + 440;
+      contact("VDD_c"), gate("MPS1", pmos_width), contact("xs_p", strap_space),
+      gate("MPKS2", keeper_width, 0, keeper_length), gate("MPKS1", keeper_width), contact("VDD_d"),
+      gate("MPIS", inverter_width), contact("sum_p", strap_space), gate("MPMS1", pmos_width, strap_space),
+      contact("SO_p", strap_space), gate("MPMS2", pmos_width, strap_space), contact("SI_p", strap_space)};
+  std::vector<Element> foot_strip = {
+      contact("fs_d"), gate("MNFS", nmos_width), contact("VSS_c"), gate("MNIS", nmos_width),
+      contact("sum_n", strap_space), gate("MNMS1", nmos_width, strap_space), contact("SO_n", strap_space),
+      gate("MNMS2", nmos_width, strap_space), contact("SI_n", strap_space)};
+  const Placed sum_placed = place_chain({Row::pmos, 0, sum_strip});
+  Coord sum_offset = sum_placed.x.at("sum_p");
+  Coord strap_to_sum = sum_offset - sum_placed.x.at("xs_p");
+  Coord sum_in_foot = place_chain({Row::nmos, 0, foot_strip}).x.at("sum_n");
+  Coord first_strap = x.at("MNS3") + wire_half + rules::M1_b + wire_half;
+  Coord foot_left = std::max(right + fs_gap, first_strap + strap_to_sum - sum_in_foot);
+  right = keep(draw_chain(cell, {Row::nmos, foot_left, foot_strip}));
+  Coord mux_left = right + rules::Act_b;
+  right = keep(draw_chain(cell, {Row::nmos, mux_left,
+                                 {contact("CI_n"), gate("MNMC2", nmos_width, strap_space), contact("CO_n", strap_space),
+                                  gate("MNMC1", nmos_width, strap_space), contact("KI_n", strap_space)}}));
+  Coord width = round_up(right + rules::Act_b / 2, site_width);
+
+  // PMOS ROW, RIGHT
+  keep(draw_chain(cell, {Row::pmos, x.at("sum_n") - sum_offset, sum_strip}));
+  keep(draw_chain(cell, {Row::pmos, mux_left,
+                         {contact("CI_p"), gate("MPMC2", pmos_width, strap_space), contact("CO_p", strap_space),
+                          gate("MPMC1", pmos_width, strap_space), contact("KI_p", strap_space)}}));
+  KeeperPair sum_keepers = keeper_pair("MPKS2", "MPKS1");
+  Coord keeper_ko = carry_keepers.contact, keeper_sum = sum_keepers.contact;
 
   if (dump)
-    for (auto& [name, at] : x) std::cerr << name << " " << at << "\n";
+    for (const auto& [name, span] : x.all()) std::cerr << name << " " << span.centre << "\n";
 
-  draw_frame(c, width);
+  draw_frame(cell, width);
 
   // SUPPLY STRAPS
-  for (const char* node : {"VSS_a", "VSS_b", "VSS_c"}) d.to_vss(x[node]);
-  for (const char* node : {"VDD_a", "VDD_b", "VDD_c", "VDD_d"}) d.to_vdd(x[node]);
+  for (const char* node : {"VSS_a", "VSS_b", "VSS_c"}) draw.to_vss(x.at(node));
+  for (const char* node : {"VDD_a", "VDD_b", "VDD_c", "VDD_d"}) draw.to_vdd(x.at(node));
 
   // KEEPER GATES
-  // The two gates of each keeper pair meet in one poly square under their narrow Activ.
-  for (Coord k : {keeper_ko, keeper_sum}) {
-    poly_contact(c, k, keeper_contact_y);
-    box(c, layers::GatPoly, k - 220, keeper_contact_y - 150, k + 220,
-        pmos_activ_top - w_keeper - rules::Gat_c + 10);
-    box(c, layers::Metal1, k - 105, keeper_contact_y - 145, k + 105, keeper_contact_y + 145);
+  for (const KeeperPair& keepers : {carry_keepers, sum_keepers}) {
+    poly_contact(cell, keepers.contact, keeper_contact_y);
+    box(cell, layers::GatPoly, keepers.left, keeper_contact_y - poly_pad / 2, keepers.right,
+        pmos_activ_top - keeper_width - rules::Gat_c + cap_overlap);
+    draw.via_pad(keepers.contact, keeper_contact_y);
   }
 
   // KO: inverter output, carry keepers and the left carry piece
-  d.strap_full(x["KO_n"]);
-  d.via_p(x["KO_p"], true);
-  box(c, layers::Metal1, keeper_ko - 105, keeper_contact_y, keeper_ko + 105, track_p + 145);
-  via1(c, keeper_ko, track_p);
-  c.pin(layers::Metal2, {0, track_p - 100, keeper_ko + 145, track_p + 100}, "KO");
+  draw.strap_full(x.at("KO_n"));
+  draw.via_p(x.at("KO_p"), true);
+  box(cell, layers::Metal1, keeper_ko - via_side, keeper_contact_y, keeper_ko + via_side, track_p + via_end);
+  via1(cell, keeper_ko, track_p);
+  cell.pin(layers::Metal2, {0, track_p - track_half, keeper_ko + via_metal2_end, track_p + track_half}, "KO");
 
   // xc: inverter input, precharge node, carry pull-down and the sum block's xc gate
-  d.poly(x["MNIC"], nmos_poly_top - 10, pmos_poly_bottom + 10);
-  d.lane_contact(x["MNIC"], l1);
-  d.strap_down(x["xc_p"], l1);
-  d.strap_up(x["xc_n"], l3);
-  d.lane(x["MNIC"], x["xc_n"], l1);
-  d.gate_up(x["MNS4"], l3);
-  d.lane_contact(x["MNS4"], l3);
-  d.lane(x["xc_n"], x["MNS4"], l3);
+  draw.poly_full(x.at("MNIC"));
+  draw.lane_contact(x.at("MNIC"), level(1));
+  draw.strap_down(x.at("xc_p"), level(1));
+  draw.strap_up(x.at("xc_n"), level(3));
+  draw.lane(x.at("MNIC"), x.at("xc_n"), level(1));
+  draw.gate_up(x.at("MNS4"), level(3));
+  draw.lane_contact(x.at("MNS4"), level(3));
+  draw.lane(x.at("xc_n"), x.at("MNS4"), level(3));
 
   // CE and SE at the left end
-  d.poly(x["MNFC1"], nmos_poly_top - 10, pmos_poly_bottom + 10);
-  d.tap(x["MNFC1"], track_ce);
-  d.poly(x["MNFC2"], nmos_poly_top - 10, pmos_poly_bottom + 10);
-  d.tap_narrow(x["MNFC2"], track_se, true);
+  draw.poly_full(x.at("MNFC1"));
+  draw.tap(x.at("MNFC1"), track_ce);
+  draw.poly_full(x.at("MNFC2"));
+  draw.tap_narrow(x.at("MNFC2"), track_se, true);
 
   // fc and fs on the Metal2 over the nMOS row
-  for (const char* node : {"fc_a", "fc_b", "fc_c", "fs_a", "fs_b", "fs_c", "fs_d"}) d.via_n(x[node]);
-  metal2(c, x["fc_a"] - 45, track_n, x["fc_c"] + 45, track_n);
-  metal2(c, x["fs_a"] - 45, track_n, x["fs_d"] + 45, track_n);
-  box(c, layers::Metal1, x["fs_c"], track_n - 125, x["fs_d"], track_n + 125);
+  for (const char* node : {"fc_a", "fc_b", "fc_c", "fs_a", "fs_b", "fs_c", "fs_d"}) draw.via_n(x.at(node));
+  draw.run(x.at("fc_a"), x.at("fc_c"), track_n);
+  draw.run(x.at("fs_a"), x.at("fs_d"), track_n);
+  box(cell, layers::Metal1, x.at("fs_c"), track_n - lone_pad_half_height, x.at("fs_d"), track_n + lone_pad_half_height);
 
   // nc2 and ns3 on short lanes
-  for (const char* node : {"nc2_a", "nc2_b", "ns3_a", "ns3_b", "xs_n"}) d.strap_up(x[node], l1);
-  d.lane(x["nc2_a"], x["nc2_b"], l1);
-  d.lane(x["ns3_a"], x["ns3_b"], l1);
+  for (const char* node : {"nc2_a", "nc2_b", "ns3_a", "ns3_b", "xs_n"}) draw.strap_up(x.at(node), level(1));
+  draw.lane(x.at("nc2_a"), x.at("nc2_b"), level(1));
+  draw.lane(x.at("ns3_a"), x.at("ns3_b"), level(1));
 
   // SI: lane at level 4, fed from the Metal2 over the pMOS row
   for (const char* device : {"MNC1", "MNC4", "MNS5", "MNS1"}) {
-    d.gate_up(x[device], l4);
-    d.lane_contact(x[device], l4);
+    draw.gate_up(x.at(device), level(4));
+    draw.lane_contact(x.at(device), level(4));
   }
-  d.lane(x["MNC1"], x["MNS1"], l4);
-  box(c, layers::Metal1, x["MNS1"] - 80, l4, x["MNS1"] + 80, track_p);
-  box(c, layers::Metal1, x["MNS1"] - 105, track_p - 145, x["MNS1"] + 105, track_p + 145);
-  via1(c, x["MNS1"], track_p);
-  metal2(c, x["MNS1"] - 45, track_p, x["SI_p"] + 45, track_p);
-  d.strap_full(x["SI_n"]);
-  d.via_p(x["SI_p"], true);
-  d.via_n(x["SI_n"], true);
-  d.stack_n(x["SI_n"]);
-  d.pin3(x["SI_n"], "SI");
+  Coord si_drop = x.at("MNS1");
+  draw.lane(x.at("MNC1"), si_drop, level(4));
+  box(cell, layers::Metal1, si_drop - wire_half, level(4), si_drop + wire_half, track_p);
+  draw.via_pad(si_drop, track_p);
+  via1(cell, si_drop, track_p);
+  draw.run(si_drop, x.at("SI_p"), track_p);
+  draw.strap_full(x.at("SI_n"));
+  draw.via_p(x.at("SI_p"), true);
+  draw.via_n(x.at("SI_n"), true);
+  draw.stack_n(x.at("SI_n"));
+  draw.pin3(x.at("SI_n"), "SI");
 
   // A: lane at level 2 and a pin between the carry and sum blocks
   for (const char* device : {"MNC3", "MNS7", "MNS3"}) {
-    d.gate_up(x[device], l2);
-    d.lane_contact(x[device], l2);
+    draw.gate_up(x.at(device), level(2));
+    draw.lane_contact(x.at(device), level(2));
   }
-  d.lane(x["MNC3"], x["MNS3"], l2);
-  box(c, layers::Metal1, a_pin - 105, track_n - 145, a_pin + 105, l2);
-  via1(c, a_pin, track_n);
-  d.stack_n(a_pin);
-  d.pin3(a_pin, "A");
+  draw.lane(x.at("MNC3"), x.at("MNS3"), level(2));
+  box(cell, layers::Metal1, a_pin - via_side, track_n - via_end, a_pin + via_side, level(2));
+  via1(cell, a_pin, track_n);
+  draw.stack_n(a_pin);
+  draw.pin3(a_pin, "A");
 
   // CI: every gate taps the Metal2 at level 5
   for (const char* device : {"MNC2", "MNC5", "MNS6", "MNS2"}) {
-    d.gate_up(x[device], l5);
-    d.tap(x[device], l5);
+    draw.gate_up(x.at(device), level(5));
+    draw.tap(x.at(device), level(5));
   }
-  metal2(c, x["MNC2"] - 45, l5, x["CI_n"] + 50, l5);
-  via2(c, x["CI_n"], l5);
-  d.strap_full(x["CI_n"]);
-  d.via_n(x["CI_n"], true);
-  d.stack_n(x["CI_n"]);
-  d.pin3(x["CI_n"], "CI");
+  box(cell, layers::Metal2, x.at("MNC2") - via_metal2_end, level(5) - track_half, x.at("CI_n") + stack_half_width,
+      level(5) + track_half);
+  via2(cell, x.at("CI_n"), level(5));
+  draw.strap_full(x.at("CI_n"));
+  draw.via_n(x.at("CI_n"), true);
+  draw.stack_n(x.at("CI_n"));
+  draw.pin3(x.at("CI_n"), "CI");
 
   // xs: sum inverter gate on the level 1 lane, pMOS node strapped down to it
-  d.poly(x["MNIS"], nmos_poly_top - 10, pmos_poly_bottom + 10);
-  d.lane_contact(x["MNIS"], l1);
-  d.lane(x["xs_n"], x["MNIS"], l1);
-  d.strap_down(x["xs_p"], l1);
+  draw.poly_full(x.at("MNIS"));
+  draw.lane_contact(x.at("MNIS"), level(1));
+  draw.lane(x.at("xs_n"), x.at("MNIS"), level(1));
+  draw.strap_down(x.at("xs_p"), level(1));
 
   // SE in the sum block, one tap for each row
-  d.gate_up(x["MNFS"], l4);
-  d.tap(x["MNFS"], track_se);
-  d.gate_down(x["MPS1"], l4);
-  d.tap_narrow(x["MPS1"], track_se, false);
+  draw.gate_up(x.at("MNFS"), level(4));
+  draw.tap(x.at("MNFS"), track_se);
+  draw.gate_down(x.at("MPS1"), level(4));
+  draw.tap_narrow(x.at("MPS1"), track_se, false);
 
   // sum: strap, keepers and the mux input
-  d.strap_full(x["sum_n"]);
-  box(c, layers::Metal1, keeper_sum - 80, l5, keeper_sum + 80, keeper_contact_y);
-  d.lane(keeper_sum, x["sum_n"], l5);
+  draw.strap_full(x.at("sum_n"));
+  box(cell, layers::Metal1, keeper_sum - wire_half, level(5), keeper_sum + wire_half, keeper_contact_y);
+  draw.lane(keeper_sum, x.at("sum_n"), level(5));
 
-  // SO MUX: MB crosses over in poly from MPMS1 to MNMS2, M in Metal1 from MPMS2 down to the M track
-  {
-    Coord a = x["MNMS1"], b = x["MNMS2"];
-    d.gate_up(a, l1);
-    d.tap_narrow(a, l1, true);
-    d.poly(a, jog_bottom, pmos_poly_bottom + 10);
-    box(c, layers::GatPoly, a - 65, jog_bottom, b + 65, jog_top);
-    d.poly(b, nmos_poly_top - 10, jog_top);
-    d.tap_narrow(a, l3, true);
-    d.gate_down(b, l3);
-    poly_contact(c, b, l3);
-    box(c, layers::Metal1, b - 105, l1 - 145, b + 105, l3 + 145);
-    via1(c, b, l1);
-  }
-  d.strap_full(x["SO_n"]);
-  d.via_n(x["SO_n"], true);
-  d.stack_n(x["SO_n"]);
-  d.pin3(x["SO_n"], "SO");
+  // SO MUX, SO = M ? sum : SI
+  draw.mux(x.at("MNMS1"), x.at("MNMS2"));
+  draw.strap_full(x.at("SO_n"));
+  draw.via_n(x.at("SO_n"), true);
+  draw.stack_n(x.at("SO_n"));
+  draw.pin3(x.at("SO_n"), "SO");
 
-  // CO MUX: MB crosses over in poly from MNMC2 to MPMC1, M in Metal1 from MPMC2 down to the M track
-  {
-    Coord a = x["MNMC2"], b = x["MNMC1"];
-    d.gate_up(b, l1);
-    d.tap_narrow(b, l1, true);
-    d.poly(a, nmos_poly_top - 10, jog_top);
-    box(c, layers::GatPoly, a - 65, jog_bottom, b + 65, jog_top);
-    d.poly(b, jog_bottom, pmos_poly_bottom + 10);
-    d.tap_narrow(b, l3, true);
-    d.gate_down(a, l3);
-    poly_contact(c, a, l3);
-    box(c, layers::Metal1, a - 105, l1 - 145, a + 105, l3 + 145);
-    via1(c, a, l1);
-  }
-  d.strap_full(x["CO_n"]);
-  d.via_n(x["CO_n"], true);
-  d.stack_n(x["CO_n"]);
-  d.pin3(x["CO_n"], "CO");
+  // CO MUX, CO = M ? KI : CI
+  draw.mux(x.at("MNMC1"), x.at("MNMC2"));
+  draw.strap_full(x.at("CO_n"));
+  draw.via_n(x.at("CO_n"), true);
+  draw.stack_n(x.at("CO_n"));
+  draw.pin3(x.at("CO_n"), "CO");
 
   // KI: strap and the right carry piece
-  d.strap_full(x["KI_n"]);
-  d.via_p(x["KI_p"], true);
-  c.pin(layers::Metal2, {std::min(x["KI_p"] - 145, width - 750), track_p - 100, width, track_p + 100}, "KI");
+  draw.strap_full(x.at("KI_n"));
+  draw.via_p(x.at("KI_p"), true);
+  cell.pin(layers::Metal2,
+           {std::min(x.at("KI_p") - via_metal2_end, width - ki_piece_length), track_p - track_half, width,
+            track_p + track_half},
+           "KI");
 
   // FIXED TRACKS
-  c.pin(layers::Metal2, {0, track_m - 100, width, track_m + 100}, "M");
-  c.pin(layers::Metal2, {0, track_ce - 100, width, track_ce + 100}, "CE");
-  c.pin(layers::Metal2, {0, track_mb - 100, width, track_mb + 100}, "MB");
-  c.pin(layers::Metal2, {0, track_se - 100, width, track_se + 100}, "SE");
+  cell.pin(layers::Metal2, {0, track_m - track_half, width, track_m + track_half}, "M");
+  cell.pin(layers::Metal2, {0, track_ce - track_half, width, track_ce + track_half}, "CE");
+  cell.pin(layers::Metal2, {0, track_mb - track_half, width, track_mb + track_half}, "MB");
+  cell.pin(layers::Metal2, {0, track_se - track_half, width, track_se + track_half}, "SE");
 
   if (dump) std::cerr << "width " << width << "\n";
-  return cell;
+  check_bit_slice(cell);
+  return result;
 }
 
 }  // namespace cells

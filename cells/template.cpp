@@ -1,14 +1,13 @@
 #include "template.hpp"
 
+#include <algorithm>
 #include <stdexcept>
 
 #include "geom/layers.hpp"
-#include "geom/rules.hpp"
 
 namespace cells {
 
 namespace layers = geom::layers;
-namespace rules = geom::rules;
 
 void box(Cell& cell, const geom::Layer& layer, Coord x0, Coord y0, Coord x1, Coord y1) {
   cell.add(layer, geom::Rect{std::min(x0, x1), std::min(y0, y1), std::max(x0, x1), std::max(y0, y1)});
@@ -44,8 +43,7 @@ void active_contact(Cell& cell, Coord x, Coord y) { centred(cell, layers::Cont, 
 
 void poly_contact(Cell& cell, Coord x, Coord y) {
   centred(cell, layers::Cont, x, y, rules::Cnt_a, rules::Cnt_a);
-  Coord pad = rules::Cnt_a + 2 * rules::Cnt_d;
-  centred(cell, layers::GatPoly, x, y, pad, pad);
+  centred(cell, layers::GatPoly, x, y, poly_pad, poly_pad);
 }
 
 void via1(Cell& cell, Coord x, Coord y) { centred(cell, layers::Via1, x, y, rules::V1_a, rules::V1_a); }
@@ -68,20 +66,63 @@ void metal2(Cell& cell, Coord x0, Coord y0, Coord x1, Coord y1, Coord width) {
   wire(cell, layers::Metal2, x0, y0, x1, y1, width);
 }
 
+// BIT SLICE CHECK
+void check_bit_slice(const Cell& cell) {
+  auto fail = [&](const std::string& what) { throw std::runtime_error(cell.name() + ": " + what); };
+  auto outline = cell.shapes().find(layers::prBoundary);
+  if (outline == cell.shapes().end() || outline->second.empty()) fail("no outline on prBoundary");
+
+  geom::Rect frame = cell.outline();
+  if (frame.x0 != 0 || frame.width() != bit_pitch)
+    fail("outline spans x " + std::to_string(frame.x0) + " to " + std::to_string(frame.x1) +
+         " nm, the bit pitch is 0 to " + std::to_string(bit_pitch) + " nm");
+
+  for (const geom::Pin& pin : cell.pins()) {
+    if (!(pin.layer == layers::Metal3)) continue;
+    auto track = std::find_if(std::begin(vector_tracks), std::end(vector_tracks),
+                              [&](const VectorTrack& candidate) { return candidate.net == pin.net; });
+    if (track == std::end(vector_tracks)) fail("Metal3 pin " + pin.net + " is not a vector of the template");
+    Coord left = track->x - metal3_pin_width / 2, right = track->x + metal3_pin_width / 2;
+    if (pin.box.x0 != left || pin.box.x1 != right)
+      fail("Metal3 pin " + pin.net + " spans x " + std::to_string(pin.box.x0) + " to " + std::to_string(pin.box.x1) +
+           " nm, its track " + std::to_string(left) + " to " + std::to_string(right) + " nm");
+  }
+}
+
+// PLACED ELEMENTS
+void Positions::add(const std::string& name, const Span& span) {
+  if (!spans_.emplace(name, span).second) throw std::invalid_argument("element " + name + " is placed twice");
+}
+
+void Positions::add(const Positions& other) {
+  for (const auto& [name, span] : other.spans_) add(name, span);
+}
+
+const Span& Positions::span(const std::string& name) const {
+  auto found = spans_.find(name);
+  if (found == spans_.end()) throw std::out_of_range("no chain places an element named " + name);
+  return found->second;
+}
+
 // TRANSISTOR CHAINS
 Element contact(const std::string& node, Coord space) { return {Element::contact, node, 0, space}; }
 
-Element gate(const std::string& device, Coord width, Coord space) { return {Element::gate, device, width, space}; }
+Element gate(const std::string& device, Coord width, Coord space, Coord length) {
+  return {Element::gate, device, width, space, length};
+}
 
 Placed draw_chain(Cell& cell, const Chain& chain) {
   const auto& items = chain.elements;
   if (items.size() < 3 || items.front().kind != Element::contact || items.back().kind != Element::contact)
     throw std::invalid_argument(cell.name() + ": a chain starts and ends on a contact");
+  for (const Element& item : items)
+    if (item.kind == Element::gate && (item.length < rules::Gat_a || item.length % (2 * rules::grid) != 0))
+      throw std::invalid_argument(cell.name() + ": gate " + item.name + " has length " + std::to_string(item.length) +
+                                  " nm, which is not a multiple of " + std::to_string(2 * rules::grid) +
+                                  " nm from Gat.a up");
 
-  constexpr Coord contact_half = rules::Cnt_a / 2;
-  constexpr Coord gate_half = rules::Gat_a / 2;
-  constexpr Coord contact_activ = rules::Cnt_a / 2 + rules::Cnt_c;  // half the Activ around a contact
-  constexpr Coord contact_row = 2 * contact_activ;
+  constexpr Coord contact_row = 2 * contact_activ_half;
+  auto half = [](const Element& item) { return item.kind == Element::contact ? rules::Cnt_a / 2 : item.length / 2; };
 
   // CENTRES
   std::vector<Coord> centre(items.size());
@@ -89,7 +130,6 @@ Placed draw_chain(Cell& cell, const Chain& chain) {
   Coord edge = chain.left + rules::Cnt_c;  // right edge of the previous element
   for (size_t i = 0; i < items.size(); ++i) {
     const Element& item = items[i];
-    Coord half = item.kind == Element::contact ? contact_half : gate_half;
     Coord space = item.space;
     if (i == 0) {
       space = 0;
@@ -97,14 +137,13 @@ Placed draw_chain(Cell& cell, const Chain& chain) {
       bool both_gates = item.kind == Element::gate && items[i - 1].kind == Element::gate;
       const Element& device = item.kind == Element::gate ? item : items[i - 1];
       bool narrow = device.kind == Element::gate && device.width < contact_row && !both_gates;
-      space = both_gates ? gate_to_gate : narrow ? keeper_step_space : contact_to_gate;
+      space = both_gates ? rules::Gat_b : narrow ? keeper_step_space : rules::Cnt_f;
     }
-    centre[i] = edge + space + half;
-    edge = centre[i] + half;
-    if (!placed.x.emplace(item.name, centre[i]).second)
-      throw std::invalid_argument(cell.name() + ": element " + item.name + " appears twice");
+    centre[i] = edge + space + half(item);
+    edge = centre[i] + half(item);
+    placed.x.add(item.name, {centre[i] - half(item), centre[i], edge});
   }
-  placed.right = centre.back() + contact_activ;
+  placed.right = centre.back() + contact_activ_half;
 
   bool nmos = chain.row == Row::nmos;
   auto band = [&](Coord height, Coord& y0, Coord& y1) {
@@ -117,16 +156,17 @@ Placed draw_chain(Cell& cell, const Chain& chain) {
     Coord y0, y1;
     if (item.kind == Element::contact) {
       band(contact_row, y0, y1);
-      box(cell, layers::Activ, centre[i] - contact_activ, y0, centre[i] + contact_activ, y1);
+      box(cell, layers::Activ, centre[i] - contact_activ_half, y0, centre[i] + contact_activ_half, y1);
       active_contact(cell, centre[i], nmos ? nmos_contact_y : pmos_contact_y);
       continue;
     }
 
     // a gate of contact width reaches the contact centre, a wider one Act.c past its edge, a narrow one only the contact square
+    Coord gate_half = half(item);
     auto reach = [&](size_t j, int side) {
       if (items[j].kind == Element::gate) return (centre[i] + centre[j]) / 2 / rules::grid * rules::grid;
-      if (item.width > contact_row) return centre[i] + side * (gate_half + wide_extension);
-      return item.width == contact_row ? centre[j] : centre[j] - side * contact_activ;
+      if (item.width > contact_row) return centre[i] + side * (gate_half + rules::Act_c);
+      return item.width == contact_row ? centre[j] : centre[j] - side * contact_activ_half;
     };
     Coord x0 = reach(i - 1, -1), x1 = reach(i + 1, 1);
     band(item.width, y0, y1);

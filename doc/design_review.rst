@@ -7,7 +7,8 @@ They worked each case on paper and ran nothing. The table keeps every fault they
 failing case, its severity, the fix now in the design, and the test or run that covers it. Where the
 covering part does not exist yet, the row names the entry in ``signoff/pending`` that holds it open.
 
-Later work that changes the architecture is reviewed once more and recorded here the same way.
+Work that later changes the architecture gets one more reader, whose findings are recorded here the same
+way.
 
 Findings before the first release
 ---------------------------------
@@ -52,11 +53,10 @@ Findings before the first release
      - High
      - The carry block's foot and precharge run on CE or SE (two parallel nMOS feet, two series
        precharge pMOS in elv_bkfa), so the sum block precharges first.
-     - Spec row bkfa: the bkfa bench drives CE and SE in the timer's order, lowers SE first in one
-       evaluation and CE first in the next, and watches SO through precharge, at tt and ss
-       (0 wrong vectors at both corners in the signoff run of this release). The fault "the Co feed
-       into the sum block cut" fails it in the same run. The energy figures follow with the row
-       bench.
+     - Spec row bkfa: the bkfa bench lowers SE first in one evaluation, as the timer does, and CE
+       first in the next, and watches SO through precharge, at tt, ss and sf_cold. Its
+       post-processor refuses a waveform whose adding slot lacks either order. The fault "the Co
+       feed into the sum block cut" fails it. The energy figures follow with the row bench.
    * - 5
      - Flipped rows short straight vectors. With SI and SO on one Metal3 track, the MX row puts SI
        low and SO high, so the strap from row 0's SO to row 1's SI crosses row 1's SO.
@@ -122,3 +122,75 @@ Findings before the first release
      - doc/template.md (floorplan and pitch) and signoff's elv_bkfa.area_um2. The floorplan needed
        32 sites (15.36 um), so the parallelogram grows to about 32/22 of the estimate in finding 13. The
        array areas are open until the tiler exists.
+
+Second reading, after the first cell
+------------------------------------
+
+A second reading of the architecture and the locked limits found findings 14 to 18. The same cases
+came again as a list of four (a missing P to DONE margin, C-elements without reset, the START delay
+unchecked after routing, and product latches that reopen), which are findings 14 to 17. Finding 19
+came from simulating the extracted elv_bkfa at the new sf_cold corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - No margin between P settling and the DONE rise. With SE to DONE at 300 ps and the last P bit
+       at 299 ps every row passes, yet a P latch in the glue block, loaded beyond the bench, closes
+       on a wrong bit.
+     - High
+     - A locked row p_done in both specifications, (T - t)/T of at least 0.1 from the CRA's SE rise
+       to DONE against the last P bit, with P at the datasheet's largest load and DONE at its least.
+     - Spec row p_done. Open until the mul4 and mul8 benches exist (``elvimo:spec:p_done``,
+       ``unbuilt:mul8:p_done``).
+   * - 15
+     - C-elements without reset. In the two-stage micropipeline a wake-up with Q1 = 0 and Q2 = 1
+       hands the receiver a request that nobody sent, and Q1 = 1 with Q2 = 0 ends the same way.
+     - High
+     - elv_c2r, a C-element with an active-low reset to Q = 0, and a reset port on every glue block
+       that reaches each C-element holding state at idle. The testbench starts from every power-up
+       state.
+     - The routed block's testbench. Open until elv_c2r and the blocks exist
+       (``unbuilt:cell:elv_c2r``, ``unbuilt:part:glue_reset``).
+   * - 16
+     - The matched START delay is not checked after routing. A detour of 150 ps on MR(0) puts
+       START inside t_su while DRC, LVS and the cell-delay testbench pass.
+     - High
+     - OpenSTA on the routed parasitics at every corner checks START against the latest operand
+       bit (t_su plus 10%) and DONE against the latest P bit at the latches (setup plus 10%), from
+       constraints in the SDC.
+     - The glue block's routed timing run. Open until the glue block exists
+       (``unbuilt:part:glue_routed_timing``).
+   * - 17
+     - The product latches can reopen while the client reads. With the latches gated by not DONE
+       and START lowered right after the acknowledge, a client that holds its request for 20 ns
+       reads 0.
+     - Medium
+     - P is valid at a client from its acknowledge rise until its request falls, and the latches and
+       the grant are held until then. The testbench has a slow client.
+     - The glue testbench. Open until the glue block exists (``unbuilt:part:glue_slow_client``).
+   * - 18
+     - A model bench that reads no netlist. signoff voids a command bench that never reads the
+       extracted netlist, so the CRA widths and the 65,536 model products could never pass.
+     - Medium
+     - The model bench simulates the extracted elv_bkfa at each corner over all 32 input states,
+       writes the slice table, and runs ``elv_model width`` and ``check`` with it. The
+       slowest-operand figure moves to the mul4 and mul8 benches, on delays of the same run.
+     - Spec rows cra_width_4x4, cra_width_8x8 and model_products at tt, ss and sf_cold, and the
+       model's table tests in ctest. slowest_pair stays open (``unbuilt:spec:slowest_pair``).
+   * - 19
+     - The sum keeper wins at sf_cold. With SI = CI = A = 1 the sum node discharges through four
+       series nMOS against two series keeper pMOS of 0.15/0.13. At mos_sf, 1.08 V, -40 C the stack
+       carries 0.90 times the keeper current at the sum inverter's trip point, the node stalls near
+       0.70 V and the sum never rises. The carry node has 1.19.
+     - High
+     - The inner keeper pMOS of both nodes (MPKS2, MPKC2) is drawn 0.52 um long. The stack then
+       carries RATIO_SUM times the keeper current on the sum node and RATIO_CARRY on the carry node
+       at sf_cold (doc/bkfa_hand_calc.md, with the hand calculation beside it).
+     - Spec row bkfa at sf_cold, and ``study/keeper.py`` on the extracted slice.

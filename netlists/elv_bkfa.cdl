@@ -13,7 +13,7 @@ MNC5 nc2 CI fc VSS sg13_lv_nmos w=0.30u l=0.13u
 MNFC1 fc CE VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MNFC2 fc SE VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MPKC1 kc KO VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-MPKC2 xc KO kc VDD sg13_lv_pmos w=0.15u l=0.13u
+MPKC2 xc KO kc VDD sg13_lv_pmos w=0.15u l=0.45u
 MPIC KO xc VDD VDD sg13_lv_pmos w=0.45u l=0.13u
 MNIC KO xc VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 
@@ -28,7 +28,7 @@ MNS6 ns3 CI fs VSS sg13_lv_nmos w=0.30u l=0.13u
 MNS7 ns3 A fs VSS sg13_lv_nmos w=0.30u l=0.13u
 MNFS fs SE VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MPKS1 ks sum VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-MPKS2 xs sum ks VDD sg13_lv_pmos w=0.15u l=0.13u
+MPKS2 xs sum ks VDD sg13_lv_pmos w=0.15u l=0.45u
 MPIS sum xs VDD VDD sg13_lv_pmos w=0.45u l=0.13u
 MNIS sum xs VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 

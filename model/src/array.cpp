@@ -13,34 +13,33 @@ Word with_bit(Word vector, int weight, int value) {
 
 }  // namespace
 
-Vectors apply_row(const Vectors& in, int row, int md_bits, Word md, bool multiplier_bit) {
-  if (!multiplier_bit) return in;
-
+Vectors apply_row(const Vectors& in, int row, int md_bits, Word md, bool multiplier_bit, const SliceTable& table) {
   Vectors out = in;
-  out.carry = with_bit(out.carry, row, 0);
+  int lateral_carry = 0;  // KI of the LSB cell, tied low by elv_end
   for (int weight = row; weight < row + md_bits; ++weight) {
-    int s = bit(in.sum, weight);
-    int c = bit(in.carry, weight);
-    int a = bit(md, weight - row);
-    out.sum = with_bit(out.sum, weight, s ^ c ^ a);
-    out.carry = with_bit(out.carry, weight + 1, (s & c) | (s & a) | (c & a));
+    SliceInputs cell{bit(in.sum, weight), bit(in.carry, weight), bit(md, weight - row), lateral_carry, multiplier_bit};
+    const SliceOutputs& result = table(cell);
+    out.sum = with_bit(out.sum, weight, result.so);
+    out.carry = with_bit(out.carry, weight, result.co);
+    lateral_carry = result.ko;
   }
+  out.carry = with_bit(out.carry, row + md_bits, lateral_carry);
   return out;
 }
 
-std::vector<Vectors> trace(Word md, Word mr, int md_bits, int mr_bits) {
+std::vector<Vectors> trace(Word md, Word mr, int md_bits, int mr_bits, const SliceTable& table) {
   std::vector<Vectors> rows;
   Vectors vectors;
   for (int row = 0; row < mr_bits; ++row) {
-    vectors = apply_row(vectors, row, md_bits, md, bit(mr, row));
+    vectors = apply_row(vectors, row, md_bits, md, bit(mr, row), table);
     rows.push_back(vectors);
   }
   return rows;
 }
 
-Vectors final_vectors(Word md, Word mr, int md_bits, int mr_bits) {
+Vectors final_vectors(Word md, Word mr, int md_bits, int mr_bits, const SliceTable& table) {
   Vectors vectors;
-  for (int row = 0; row < mr_bits; ++row) vectors = apply_row(vectors, row, md_bits, md, bit(mr, row));
+  for (int row = 0; row < mr_bits; ++row) vectors = apply_row(vectors, row, md_bits, md, bit(mr, row), table);
   return vectors;
 }
 
@@ -56,15 +55,15 @@ Word resolve(const Vectors& vectors, int product_bits) {
   return with_bit(result, product_bits, carry);
 }
 
-Word product(Word md, Word mr, int md_bits, int mr_bits) {
-  return resolve(final_vectors(md, mr, md_bits, mr_bits), md_bits + mr_bits);
+Word product(Word md, Word mr, int md_bits, int mr_bits, const SliceTable& table) {
+  return resolve(final_vectors(md, mr, md_bits, mr_bits, table), md_bits + mr_bits);
 }
 
-CraSpan find_cra_span(int md_bits, int mr_bits) {
+CraSpan find_cra_span(int md_bits, int mr_bits, const SliceTable& table) {
   CraSpan span;
   for (Word md = 0; md < (Word{1} << md_bits); ++md)
     for (Word mr = 0; mr < (Word{1} << mr_bits); ++mr)
-      span.carry_weights |= final_vectors(md, mr, md_bits, mr_bits).carry;
+      span.carry_weights |= final_vectors(md, mr, md_bits, mr_bits, table).carry;
 
   for (int weight = 0; weight < 64; ++weight) {
     if (!bit(span.carry_weights, weight)) continue;
@@ -74,12 +73,12 @@ CraSpan find_cra_span(int md_bits, int mr_bits) {
   return span;
 }
 
-ProductCheck check_products(int md_bits, int mr_bits) {
+ProductCheck check_products(int md_bits, int mr_bits, const SliceTable& table) {
   ProductCheck check;
   for (Word md = 0; md < (Word{1} << md_bits); ++md)
     for (Word mr = 0; mr < (Word{1} << mr_bits); ++mr) {
       ++check.pairs;
-      Word result = product(md, mr, md_bits, mr_bits);
+      Word result = product(md, mr, md_bits, mr_bits, table);
       if (result == md * mr) continue;
       if (check.wrong++ == 0) {
         check.first_md = md;

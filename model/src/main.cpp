@@ -3,6 +3,7 @@
 #include <charconv>
 #include <cstdint>
 #include <iostream>
+#include <optional>
 #include <random>
 #include <stdexcept>
 #include <string>
@@ -15,9 +16,23 @@ constexpr int max_search_bits = 20;  // MD and MR bits together, 2^20 pairs
 constexpr unsigned long max_count = 1000000;
 
 const char* const usage =
-    "usage: elv_model width N M          CRA span over every N-bit MD and M-bit MR\n"
-    "       elv_model check N            every NxN pair against MD*MR\n"
-    "       elv_model vectors N SEED COUNT   operand list for a bench\n";
+    "usage: elv_model width N M [--table FILE]   CRA span over every N-bit MD and M-bit MR\n"
+    "       elv_model check N [--table FILE]     every NxN pair against MD*MR\n"
+    "       elv_model vectors N SEED COUNT       operand list for a bench\n"
+    "\n"
+    "With --table, every cell of every row follows the elv_bkfa slice table in FILE (lines of\n"
+    "SI CI A KI M SO CO KO, one for each of the 32 input states) in place of the BK row rule.\n"
+    "\n"
+    "exit status:\n"
+    "  0  the result is as expected\n"
+    "  1  the result differs: a CRA width other than n+m-3, a carry at C(0), C(1) or C(n+m-1),\n"
+    "     or a wrong product\n"
+    "  2  usage error\n"
+    "  3  the slice table was refused\n"
+    "  4  a file could not be read\n"
+    "  5  any other failure to compute\n";
+
+enum Status { as_expected = 0, differs = 1, usage_error = 2, table_refused = 3, unreadable = 4, failed = 5 };
 
 struct UsageError : std::runtime_error {
   using std::runtime_error::runtime_error;
@@ -51,14 +66,56 @@ void expect_arguments(const std::vector<std::string>& arguments, std::size_t cou
                      ", got " + std::to_string(arguments.size() - 1));
 }
 
+// SLICE TABLE
+struct Command {
+  std::vector<std::string> arguments;
+  std::optional<std::string> table_path;
+};
+
+Command take_options(const std::vector<std::string>& arguments) {
+  Command command;
+  for (std::size_t index = 0; index < arguments.size(); ++index) {
+    const std::string& argument = arguments[index];
+    if (index == 0 || argument.rfind("--", 0) != 0) {
+      command.arguments.push_back(argument);
+      continue;
+    }
+    if (argument != "--table") throw UsageError("unknown option '" + argument + "'");
+    if (command.table_path) throw UsageError("--table is given twice");
+    if (++index == arguments.size()) throw UsageError("--table needs a file");
+    command.table_path = arguments[index];
+  }
+  return command;
+}
+
+// Entries that differ from the BK row rule go to stderr, so the bench log shows what the circuit does.
+model::SliceTable load_table(const std::optional<std::string>& path) {
+  if (!path) return model::ideal_table();
+  model::SliceTable table = model::read_table(*path);
+  const char* const outputs[] = {"SO", "CO", "KO"};
+  for (int index = 0; index < model::slice_states; ++index) {
+    const model::SliceOutputs& measured = table.outputs[index];
+    const model::SliceOutputs& ideal = model::ideal_table().outputs[index];
+    int measured_bits[] = {measured.so, measured.co, measured.ko};
+    int ideal_bits[] = {ideal.so, ideal.co, ideal.ko};
+    for (int output = 0; output < 3; ++output)
+      if (measured_bits[output] != ideal_bits[output])
+        std::cerr << "elv_model: " << *path << ": " << model::state_name(index) << " gives " << outputs[output]
+                  << "=" << measured_bits[output] << " where the BK row rule gives " << ideal_bits[output] << "\n";
+  }
+  return table;
+}
+
 // WIDTH
-int run_width(const std::vector<std::string>& arguments) {
+int run_width(const Command& command) {
+  const std::vector<std::string>& arguments = command.arguments;
   expect_arguments(arguments, 2);
   int md_bits = parse_bits(arguments[1], "N");
   int mr_bits = parse_bits(arguments[2], "M");
   limit_search(md_bits, mr_bits);
+  model::SliceTable table = load_table(command.table_path);
 
-  model::CraSpan span = model::find_cra_span(md_bits, mr_bits);
+  model::CraSpan span = model::find_cra_span(md_bits, mr_bits, table);
   int expected = md_bits + mr_bits - 3;
   std::vector<int> wired_weights = {0, 1};
   if (md_bits + mr_bits > 2) wired_weights.push_back(md_bits + mr_bits - 1);
@@ -72,40 +129,44 @@ int run_width(const std::vector<std::string>& arguments) {
   for (int weight : wired_weights)
     std::cout << "c" << weight << "_always_zero = " << span.always_zero(weight) << "\n";
 
-  int status = 0;
+  int status = as_expected;
   if (span.width() != expected) {
     std::cerr << "elv_model: CRA width " << span.width() << " differs from n+m-3 = " << expected << " for "
               << md_bits << "x" << mr_bits << "\n";
-    status = 1;
+    status = differs;
   }
   // P0 and P1 are taken from S and the top bit from the last CRA carry, so a carry there would be lost
   for (int weight : wired_weights)
     if (!span.always_zero(weight)) {
       std::cerr << "elv_model: C(" << weight << ") can be 1 for " << md_bits << "x" << mr_bits << "\n";
-      status = 1;
+      status = differs;
     }
   return status;
 }
 
 // CHECK
-int run_check(const std::vector<std::string>& arguments) {
+int run_check(const Command& command) {
+  const std::vector<std::string>& arguments = command.arguments;
   expect_arguments(arguments, 1);
   int bits = parse_bits(arguments[1], "N");
   limit_search(bits, bits);
+  model::SliceTable table = load_table(command.table_path);
 
-  model::ProductCheck check = model::check_products(bits, bits);
+  model::ProductCheck check = model::check_products(bits, bits, table);
   std::cout << "pairs = " << check.pairs << "\n"
             << "wrong_products_" << bits << " = " << check.wrong << "\n";
-  if (check.wrong == 0) return 0;
+  if (check.wrong == 0) return as_expected;
 
   std::cerr << "elv_model: " << check.wrong << " wrong products, first MD=" << check.first_md
             << " MR=" << check.first_mr << " gives P=" << check.first_product << ", expected "
             << check.first_md * check.first_mr << "\n";
-  return 1;
+  return differs;
 }
 
 // VECTORS
-int run_vectors(const std::vector<std::string>& arguments) {
+int run_vectors(const Command& command) {
+  const std::vector<std::string>& arguments = command.arguments;
+  if (command.table_path) throw UsageError("vectors takes no --table");
   expect_arguments(arguments, 3);
   int bits = parse_bits(arguments[1], "N");
   auto seed = static_cast<std::mt19937::result_type>(parse(arguments[2], "SEED", 0, 4294967295UL));
@@ -133,7 +194,7 @@ int run_vectors(const std::vector<std::string>& arguments) {
     out += std::to_string(md) + " " + std::to_string(mr) + " " + std::to_string(result) + "\n";
   }
   std::cout << out;
-  return 0;
+  return as_expected;
 }
 
 }  // namespace
@@ -142,16 +203,23 @@ int main(int argc, char** argv) {
   std::vector<std::string> arguments(argv + 1, argv + argc);
   try {
     if (arguments.empty()) throw UsageError("no command given");
-    const std::string& command = arguments[0];
-    if (command == "width") return run_width(arguments);
-    if (command == "check") return run_check(arguments);
-    if (command == "vectors") return run_vectors(arguments);
-    throw UsageError("unknown command '" + command + "'");
+    Command command = take_options(arguments);
+    const std::string& name = command.arguments[0];
+    if (name == "width") return run_width(command);
+    if (name == "check") return run_check(command);
+    if (name == "vectors") return run_vectors(command);
+    throw UsageError("unknown command '" + name + "'");
   } catch (const UsageError& error) {
     std::cerr << "elv_model: " << error.what() << "\n" << usage;
-    return 2;
+    return usage_error;
+  } catch (const model::TableRefused& error) {
+    std::cerr << "elv_model: slice table refused: " << error.what() << "\n";
+    return table_refused;
+  } catch (const model::TableUnreadable& error) {
+    std::cerr << "elv_model: " << error.what() << "\n";
+    return unreadable;
   } catch (const std::exception& error) {
     std::cerr << "elv_model: " << error.what() << "\n";
-    return 1;
+    return failed;
   }
 }

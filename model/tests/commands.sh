@@ -25,12 +25,28 @@ expect_figure() {
   [[ $got == "$expected" ]] || fail "$name = $got, expected $expected"
 }
 
-expect_refused() {
+# expect_failure STATUS ARGS: elv_model ARGS exits with STATUS, a message on stderr and nothing on stdout
+expect_failure() {
+  local expected=$1 status
+  shift
   "$model" "$@" >"$work/out" 2>"$work/err"
-  local status=$?
-  [[ $status != 0 ]] || fail "elv_model $* was accepted"
+  status=$?
+  [[ $status == "$expected" ]] || fail "elv_model $* exited $status, expected $expected"
   [[ -s $work/err ]] || fail "elv_model $* gave no message on stderr"
   [[ ! -s $work/out ]] || fail "elv_model $* wrote to stdout"
+}
+
+expect_refused() {
+  expect_failure 2 "$@"
+}
+
+# run STATUS FILE ARGS: elv_model ARGS exits with STATUS and prints FILE
+run() {
+  local expected=$1 file=$2 status
+  shift 2
+  "$model" "$@" >"$file" 2>"$work/err"
+  status=$?
+  [[ $status == "$expected" ]] || fail "elv_model $* exited $status, expected $expected: $(cat "$work/err")"
 }
 
 # CRA WIDTHS
@@ -93,6 +109,62 @@ expect_refused vectors 4 4294967296 50
 expect_refused vectors 4 seed 50
 expect_refused vectors 4 20261222 1000001
 expect_refused vectors 4 20261222 -1
+
+expect_refused check 8 --table
+expect_refused --table "$cases/table_ideal.txt" check 8
+expect_refused check 8 --table "$cases/table_ideal.txt" --table "$cases/table_ideal.txt"
+expect_refused check 8 --tables "$cases/table_ideal.txt"
+expect_refused width 4 --table "$cases/table_ideal.txt"
+expect_refused vectors 4 1 5 --table "$cases/table_ideal.txt"
+
+# SLICE TABLES
+for table in table_ideal table_shuffled; do
+  for bits in 4 8; do
+    run 0 "$work/width" width "$bits" "$bits" --table "$cases/$table.txt"
+    expect_figure cra_width $((2 * bits - 3)) "$work/width"
+  done
+  run 0 "$work/check" check 8 --table "$cases/$table.txt"
+  expect_figure wrong_products_8 0 "$work/check"
+done
+run 0 "$work/check" check --table "$cases/table_ideal.txt" 8
+expect_figure wrong_products_8 0 "$work/check"
+
+# CO=1 where KI=0 at SI=1 CI=0 A=0 KI=0 M=1 moves a carry to C(1) and breaks products
+wrong=$cases/table_one_wrong.txt
+run 1 "$work/width" width 4 4 --table "$wrong"
+expect_figure cra_width 6 "$work/width"
+expect_figure c1_always_zero 0 "$work/width"
+grep -q "width 6 differs from n+m-3 = 5" "$work/err" || fail "width 4 4 with one wrong entry did not print both widths"
+grep -q "SI=1 CI=0 A=0 KI=0 M=1 gives CO=1" "$work/err" || fail "the wrong entry was not named"
+run 1 "$work/width" width 8 8 --table "$wrong"
+expect_figure cra_width 14 "$work/width"
+run 1 "$work/check" check 8 --table "$wrong"
+expect_figure wrong_products_8 54910 "$work/check"
+grep -q "first MD=2 MR=3 gives P=8, expected 6" "$work/err" || fail "check 8 with one wrong entry: $(cat "$work/err")"
+
+# expect_table_refused TABLE WHERE: both commands refuse TABLE with a message naming WHERE
+expect_table_refused() {
+  local table=$1 where=$2
+  for command in "width 8 8" "check 8"; do
+    expect_failure 3 $command --table "$table"
+    grep -qF "$where" "$work/err" || fail "elv_model $command --table $table said: $(cat "$work/err")"
+  done
+}
+
+expect_table_refused "$cases/table_garbled.txt" "table_garbled.txt:24: 1 field"
+expect_table_refused "$cases/table_short.txt" "table_short.txt:33: the file ends with 31 of 32 input states, SI=1 CI=1 A=1 KI=1 M=1 missing"
+expect_table_refused "$cases/table_repeated.txt" "table_repeated.txt:12: SI=1 CI=0 A=1 KI=0 M=0 repeats line 8"
+expect_table_refused "$cases/table_field.txt" "table_field.txt:20: KO is '2'"
+expect_table_refused "$cases/table_seven_fields.txt" "table_seven_fields.txt:15: 7 fields"
+expect_table_refused "$cases/table_nine_fields.txt" "table_nine_fields.txt:15: 9 fields"
+expect_table_refused "$cases/table_empty.txt" "table_empty.txt: no data line"
+
+for missing in "$cases/nokit_table.txt" "$cases"; do
+  for command in "width 8 8" "check 8"; do
+    expect_failure 4 $command --table "$missing"
+    grep -qF "$missing" "$work/err" || fail "elv_model $command --table $missing did not name the file"
+  done
+done
 
 # VECTORS
 seed=$(<"$cases/seed.txt")

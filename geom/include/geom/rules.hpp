@@ -59,6 +59,7 @@ constexpr long M1_d = 90000;  // area, nm2
 // METAL2 TO METAL4 (5.17)
 constexpr int Mn_a = 200;   // width
 constexpr int Mn_b = 210;   // space or notch
+constexpr int Mn_c1 = 50;   // end-cap enclosure of the via below (M2.c1 in docs/extra_rules.md)
 constexpr int Mn_e = 240;   // space beside a line wider than 390 over a run of 1000
 constexpr long Mn_d = 144000;  // area, nm2
 

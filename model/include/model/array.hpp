@@ -2,6 +2,8 @@
 #include <cstdint>
 #include <vector>
 
+#include "model/table.hpp"
+
 namespace model {
 
 using Word = std::uint64_t;  // bit w holds weight w
@@ -11,16 +13,19 @@ struct Vectors {
   Word carry = 0;  // C
 };
 
-Vectors apply_row(const Vectors& in, int row, int md_bits, Word md, bool multiplier_bit);
+// Every cell of the row follows the table, dormant (MR(i)=0) or not, and the end slice at weight
+// i+N passes the MSB cell's KO down as C(i+N). Weights outside the row and its end slice pass unchanged.
+Vectors apply_row(const Vectors& in, int row, int md_bits, Word md, bool multiplier_bit,
+                  const SliceTable& table = ideal_table());
 
 // S and C leaving each row, row 0 first
-std::vector<Vectors> trace(Word md, Word mr, int md_bits, int mr_bits);
-Vectors final_vectors(Word md, Word mr, int md_bits, int mr_bits);
+std::vector<Vectors> trace(Word md, Word mr, int md_bits, int mr_bits, const SliceTable& table = ideal_table());
+Vectors final_vectors(Word md, Word mr, int md_bits, int mr_bits, const SliceTable& table = ideal_table());
 
 // Ripple carry-resolution adder over every product weight. A carry out of the top weight is kept
 // in the result, so an overflow shows as a wrong product.
 Word resolve(const Vectors& vectors, int product_bits);
-Word product(Word md, Word mr, int md_bits, int mr_bits);
+Word product(Word md, Word mr, int md_bits, int mr_bits, const SliceTable& table = ideal_table());
 
 struct CraSpan {
   Word carry_weights = 0;  // weights at which the final C is 1 for some pair
@@ -30,7 +35,7 @@ struct CraSpan {
   bool always_zero(int weight) const { return ((carry_weights >> weight) & 1) == 0; }
 };
 
-CraSpan find_cra_span(int md_bits, int mr_bits);
+CraSpan find_cra_span(int md_bits, int mr_bits, const SliceTable& table = ideal_table());
 
 struct ProductCheck {
   std::uint64_t pairs = 0;
@@ -38,6 +43,6 @@ struct ProductCheck {
   Word first_md = 0, first_mr = 0, first_product = 0;  // first wrong pair
 };
 
-ProductCheck check_products(int md_bits, int mr_bits);
+ProductCheck check_products(int md_bits, int mr_bits, const SliceTable& table = ideal_table());
 
 }  // namespace model

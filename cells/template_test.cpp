@@ -1,0 +1,97 @@
+#include <functional>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+
+#include "elv_bkfa.hpp"
+#include "geom/layers.hpp"
+
+namespace {
+
+using namespace cells;
+namespace layers = geom::layers;
+
+int failures = 0;
+
+void expect(bool condition, const std::string& what) {
+  if (condition) return;
+  std::cerr << "FAIL: " << what << "\n";
+  ++failures;
+}
+
+// runs action and expects it to throw E with a message that contains needle, or to pass if needle is empty
+template <typename E = std::runtime_error>
+void expect_error(const std::string& what, const std::function<void()>& action, const std::string& needle) {
+  try {
+    action();
+    expect(needle.empty(), what + ": no error");
+  } catch (const E& error) {
+    expect(!needle.empty(), what + ": unexpected error " + error.what());
+    expect(std::string(error.what()).find(needle) != std::string::npos,
+           what + ": message '" + error.what() + "' lacks '" + needle + "'");
+  } catch (const std::exception& error) {
+    expect(false, what + ": error of the wrong kind, " + error.what());
+  }
+}
+
+// a bit slice frame with every vector pin on its track, SO moved by so_shift and widened by so_growth
+Cell slice(Coord width, Coord so_shift = 0, Coord so_growth = 0) {
+  Cell cell("test_slice");
+  draw_frame(cell, width);
+  for (const VectorTrack& track : vector_tracks) {
+    Coord x = track.x + (track.net == "SO" ? so_shift : 0);
+    Coord half = metal3_pin_width / 2 + (track.net == "SO" ? so_growth : 0);
+    std::string net(track.net);
+    cell.pin(layers::Metal3, {x - half, metal3_pin_inset, x + half, cell_height - metal3_pin_inset}, net);
+  }
+  return cell;
+}
+
+}  // namespace
+
+int main() {
+  // BIT SLICE CHECK
+  expect_error("pins on their tracks", [] { check_bit_slice(slice(bit_pitch)); }, "");
+  expect_error("SO one grid right", [] { check_bit_slice(slice(bit_pitch, rules::grid)); }, "Metal3 pin SO");
+  expect_error("SO one grid left", [] { check_bit_slice(slice(bit_pitch, -rules::grid)); }, "Metal3 pin SO");
+  expect_error("SO wider on its track", [] { check_bit_slice(slice(bit_pitch, 0, rules::grid)); }, "Metal3 pin SO");
+  expect_error("one site wider", [] { check_bit_slice(slice(bit_pitch + site_width)); }, "bit pitch");
+  expect_error("one site narrower", [] { check_bit_slice(slice(bit_pitch - site_width)); }, "bit pitch");
+  expect_error("KO on Metal3",
+               [] {
+                 Cell cell = slice(bit_pitch);
+                 cell.pin(layers::Metal3, {1000, metal3_pin_inset, 1200, cell_height - metal3_pin_inset}, "KO");
+                 check_bit_slice(cell);
+               },
+               "Metal3 pin KO is not a vector");
+  expect_error("no outline", [] { check_bit_slice(Cell("empty")); }, "no outline");
+  expect_error("elv_bkfa", [] { check_bit_slice(*build_elv_bkfa()); }, "");
+
+  // PLACEMENT LOOKUPS
+  Placed placed = place_chain({Row::nmos, 0, {contact("a"), gate("MN1", 300), contact("b")}});
+  expect_error<std::out_of_range>("misspelt node", [&] { placed.x.at("c"); }, "named c");
+  expect_error<std::invalid_argument>("node placed twice", [&] { placed.x.add(placed.x); }, "placed twice");
+
+  // GATE LENGTH
+  Cell long_gate("long_gate");
+  Placed base = place_chain({Row::pmos, 0, {contact("a"), gate("MP1", 150), contact("b")}});
+  Placed longer = draw_chain(long_gate, {Row::pmos, 0, {contact("a"), gate("MP1", 150, 0, 260), contact("b")}});
+  const Span& poly = longer.x.span("MP1");
+  expect(poly.right - poly.left == 260, "a 260 nm gate spans 260 nm");
+  expect(longer.x.at("b") - base.x.at("b") == 260 - rules::Gat_a, "the chain makes room for the longer gate");
+  const auto& gates = long_gate.shapes().at(layers::GatPoly);
+  expect(gates.size() == 1 && gates[0][2].x - gates[0][0].x == 260, "GatPoly is 260 nm wide");
+  expect_error<std::invalid_argument>(
+      "gate length off the 10 nm step",
+      [] { place_chain({Row::nmos, 0, {contact("a"), gate("MN1", 300, 0, 135), contact("b")}}); }, "length 135");
+  expect_error<std::invalid_argument>(
+      "gate shorter than Gat.a",
+      [] { place_chain({Row::nmos, 0, {contact("a"), gate("MN1", 300, 0, 120), contact("b")}}); }, "length 120");
+
+  if (failures) {
+    std::cerr << failures << " template checks failed\n";
+    return 1;
+  }
+  std::cout << "template checks pass\n";
+  return 0;
+}
