@@ -8,7 +8,7 @@ CELLGEN := $(CMAKE_BUILD)/cells/elv_cells
 CELLS := elv_bkfa
 APT_PACKAGES := cmake g++ make libboost-dev patch
 
-.PHONY: all setup compile width cells views update test ctest pytest signoff clean
+.PHONY: all setup compile width cells views update test ctest pytest signoff study clean
 
 all: views
 
@@ -56,6 +56,16 @@ signoff: views
 	signoff run signoff/elvimo.toml | tee $(BUILD)/signoff.txt
 
 test: views ctest pytest signoff
+
+# keeper and precharge figures of doc/bkfa_hand_calc.md, on the extracted slice
+study: views
+	signoff extract signoff/elvimo.toml elv_bkfa
+	python3 study/keeper.py $(BUILD)/extracted/elv_bkfa.spice --devices
+	for corner in tt ss; do \
+	  signoff sim signoff/elvimo.toml bkfa --corner $$corner >/dev/null && \
+	  python3 study/precharge.py $(BUILD)/extracted/elv_bkfa.spice $(BUILD)/signoff/elvimo.sim.bkfa/spec/bkfa/$$corner \
+	    --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -120,8 +120,8 @@ Findings before the first release
        later work with its own review, and the bit pitch comes from a transistor-level floorplan of
        elv_bkfa.
      - doc/template.md (floorplan and pitch) and signoff's elv_bkfa.area_um2. The floorplan needed
-       32 sites (15.36 um), so the parallelogram grows to about 32/22 of the estimate in finding 13. The
-       array areas are open until the tiler exists.
+       32 sites (15.36 um), and 33 once the keepers grew (finding 19), so the parallelogram grows to
+       about 33/22 of the estimate in finding 13. The array areas are open until the tiler exists.
 
 Second reading, after the first cell
 ------------------------------------
@@ -190,7 +190,9 @@ came from simulating the extracted elv_bkfa at the new sf_cold corner.
        carries 0.90 times the keeper current at the sum inverter's trip point, the node stalls near
        0.70 V and the sum never rises. The carry node has 1.19.
      - High
-     - The inner keeper pMOS of both nodes (MPKS2, MPKC2) is drawn 0.52 um long. The stack then
-       carries RATIO_SUM times the keeper current on the sum node and RATIO_CARRY on the carry node
-       at sf_cold (doc/bkfa_hand_calc.md, with the hand calculation beside it).
-     - Spec row bkfa at sf_cold, and ``study/keeper.py`` on the extracted slice.
+     - The inner keeper pMOS of both nodes (MPKS2, MPKC2) is drawn 0.45 um long, and the bit pitch
+       grows to 33 sites to hold it. At sf_cold the stack then carries 2.02 times the keeper current
+       on the sum node and 2.66 times on the carry node (doc/bkfa_hand_calc.md, with the hand
+       calculation beside it).
+     - Spec row bkfa at tt, ss and sf_cold (0 wrong vectors in the signoff run of commit 134eab9),
+       and ``make study``, which runs ``study/keeper.py`` on the extracted slice.

@@ -8,9 +8,12 @@ values.
 
 ## Outline, rails and wells
 
-The bit pitch is 32 sites (15.36). A single nMOS row and a single pMOS row with shared diffusion hold the 34
-devices of elv_bkfa, and the straps and taps between the rows set the width. We needed the full 32 sites: the
-row-cell estimate of 22 to 28 sites assumed gate pitches that the routing between the rows does not allow.
+The bit pitch is 33 sites (15.84). A single nMOS row and a single pMOS row with shared diffusion hold the 34
+devices of elv_bkfa, and the straps and taps between the rows set the width. The first layout needed 32 sites:
+the row-cell estimate of 22 to 28 sites assumed gate pitches that the routing between the rows does not allow.
+The 33rd site came with the 0.45 um inner keepers (doc/bkfa_hand_calc.md). Each longer keeper gate widens its
+strip, and the carry and sum blocks below have to move right with it to keep their taps clear of the keeper
+poly and of the xs strap.
 
 | Item | Layer | Box |
 |---|---|---|
@@ -36,7 +39,7 @@ ptap pSD (pSD.j), so all nMOS Activ starts at y = 0.48 and all pMOS Activ ends a
 | nMOS, W 0.30 | 0.48 to 0.78 | y = 0.63 | 0.30 to 0.96 |
 | pMOS, W 0.30 | 3.00 to 3.30 | y = 3.15 | 2.82 to 3.48 |
 | pMOS, W 0.45 (inverters) | 2.85 to 3.30 | y = 3.15 | 2.67 to 3.48 |
-| pMOS, W 0.15 (keepers) | 3.15 to 3.30 | none | keeper poly contact at y = 2.89 |
+| pMOS, W 0.15 (keepers, L 0.45 and 0.13) | 3.15 to 3.30 | none | keeper poly contact at y = 2.89 |
 
 Neighbouring gates are 0.18 apart over a node without a contact and 0.11 from a contact. Two gates that both need a
 poly contact in the band are 0.35 apart. A gate beside a contact whose Metal1 crosses the band is 0.22 from it.
@@ -70,11 +73,11 @@ input of the next at the row boundary. Slices draw no other Metal3 and no Metal4
 
 | Pin | x (centre) | Direction |
 |---|---|---|
-| A | 5.895 | input |
-| SO | 12.30 | output |
-| SI | 13.03 | input |
-| CI | 13.54 | input |
-| CO | 14.27 | output |
+| A | 6.18 | input |
+| SO | 12.83 | output |
+| SI | 13.56 | input |
+| CI | 14.07 | input |
+| CO | 14.80 | output |
 
 ## Floorplan of elv_bkfa
 
@@ -83,7 +86,7 @@ muxes at the right, next to the pins they drive and the KI piece they read. The 
 over in poly, so each mux needs only the M and MB tracks.
 
 ```
- y     0        2.6                 5.9                 9.3         11.6       13.2     15.36
+ y     0        3.4                 6.2                 9.5         12.1       13.9     15.84
 4.00   +=============================== VDD rail over the ntap ===============================+
 3.30   | pMOS: KO inv, |                                 | xs foot, sum    | SO mux  | CO mux |
        | CE/SE precharge,   (no pMOS)                    | keepers, sum    | pMOS    | pMOS   |
@@ -115,5 +118,6 @@ The pMOS strips are:
 - VDD [SE] xs [sum] . [sum] VDD [xs] sum [MB] SO [M] SI
 - CI [M] CO [MB] KI
 
-The two fs contacts on either side of the 0.23 Activ gap are joined in Metal1. The gap keeps the A tap clear of the
-xs strap that comes down from the pMOS row.
+The two fs contacts on either side of the 0.475 Activ gap are joined in Metal1. The sum strip of the pMOS row hangs
+from the sum contact, and the gap is what moves it far enough right that the xs strap coming down from it keeps M1.b
+from the A lane contact on MNS3. The generator derives the gap from that rule.
