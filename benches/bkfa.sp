@@ -36,9 +36,8 @@ Xbm m m_src vdd 0 sg13g2_buf_1
 Xbmb mb mb_src vdd 0 sg13g2_buf_1
 
 * EVAL LINES
-* Each adding slot evaluates twice. Only the first evaluation follows the row timer, with SE falling
-* before CE. The second lowers CE first, out of the timer's order, and the carry block's CE-or-SE foot
-* must hold the carry node through it.
+* Each adding slot evaluates twice. The first lowers SE before CE. The second lowers CE first, as the
+* row timer does, and the carry block's CE-or-SE foot must hold the carry node until SE has fallen.
 Vce1 ce ce2 PULSE(0 {vdd} {16*tslot + ce1_rise} {tedge} {tedge} {ce1_fall - ce1_rise - tedge} {tslot})
 Vce2 ce2 0 PULSE(0 {vdd} {16*tslot + ce2_rise} {tedge} {tedge} {ce2_fall - ce2_rise - tedge} {tslot})
 Vse1 se se2 PULSE(0 {vdd} {16*tslot + se1_rise} {tedge} {tedge} {se1_fall - se1_rise - tedge} {tslot})

@@ -72,8 +72,9 @@ class Slot:
         self.key, self.start, self.stop = key, start, stop
         self.evaluations = evaluations
 
-        # An adding slot is read at its first evaluation, which follows the row timer's order.
-        self.sample = evaluations[0].sample if evaluations else stop - GUARD
+        # An adding slot is read at the evaluation that lowers CE first, as the row timer does.
+        timed = [evaluation for evaluation in evaluations if evaluation.falls_first == "CE"]
+        self.sample = timed[0].sample if timed else stop - GUARD
 
 
 def slots(waves):

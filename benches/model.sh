@@ -12,12 +12,20 @@ run=$SIGNOFF_DIR
 table=$run/slice_table.txt
 
 # MODEL BINARY
-# Corners run this at once, so only one of them builds.
-if [[ ! -x $model ]]; then
+# Corners run this at once, so only one of them builds. A binary older than a model source is built
+# again, because signoff can run without make after an edit.
+stale() {
+  [[ ! -x $model ]] || { [[ -d model ]] &&
+    [[ -n $(find model -newer "$model" \( -name '*.cpp' -o -name '*.hpp' \) -print -quit) ]]; }
+}
+if stale; then
   mkdir -p "$build"
   exec 9>"$build/model.lock"
   flock 9
-  [[ -x $model ]] || { cmake -S . -B "$build" && cmake --build "$build" --target elv_model; } >&2
+  if stale; then
+    { [[ -f $build/CMakeCache.txt ]] || cmake -S . -B "$build"; cmake --build "$build" --target elv_model; } >&2
+  fi
+  exec 9>&-
 fi
 
 # DECK

@@ -53,8 +53,8 @@ Findings before the first release
      - High
      - The carry block's foot and precharge run on CE or SE (two parallel nMOS feet, two series
        precharge pMOS in elv_bkfa), so the sum block precharges first.
-     - Spec row bkfa: the bkfa bench lowers SE first in one evaluation, as the timer does, and CE
-       first in the next, and watches SO through precharge, at tt, ss and sf_cold. Its
+     - Spec row bkfa: the bkfa bench lowers SE first in one evaluation and CE first, as the timer
+       does, in the next, and watches SO through precharge, at tt, ss and sf_cold. Its
        post-processor refuses a waveform whose adding slot lacks either order. The fault "the Co
        feed into the sum block cut" fails it. The energy figures follow with the row bench.
    * - 5
@@ -196,3 +196,62 @@ came from simulating the extracted elv_bkfa at the new sf_cold corner.
        calculation beside it).
      - Spec row bkfa at tt, ss and sf_cold (0 wrong vectors in the signoff run of commit 134eab9),
        and ``make study``, which runs ``study/keeper.py`` on the extracted slice.
+
+Reading of the review repairs
+-----------------------------
+
+The keepers of finding 19 grew the bit pitch from 32 to 33 sites, so one reader who had no part in
+the repairs went through them. The reader simulated the cases that a weaker keeper could lose and
+found no fault there. With SE high for 1 us at ss and sf_cold, held nodes stayed within 2 mV of VDD in
+all eight states of SI, CI and A. With every internal stack node started at 0 V, charge sharing took
+xs down to 0.905 V at ss and 0.940 V at sf_cold, far above the inverter trip points (0.547 V and
+0.579 V). The findings below were all of low severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The row timer lowers CE first, because SE follows CE through a rising-edge delay. The deck,
+       finding 4 and the hand calculation called the SE-first evaluation the timer's order, and
+       the slice table was read from it.
+     - Low
+     - The wording is turned round, and the slice table and the precharge figure are read from
+       the evaluation that lowers CE first. The bench still runs both orders.
+     - tests/test_slice_table.py (the out-of-order evaluation is not sampled) and
+       ``make study``.
+   * - 21
+     - The product check resolved every weight with a full ripple adder, so a slice that put a
+       carry at C(0), C(1) or the top weight would still give right products, though the array
+       wires P0 and P1 from S and takes the top bit from the CRA's carry out.
+     - Low
+     - ``resolve`` forms P as the array does, so such a carry gives wrong products.
+     - model.array (``test_resolve_wires_the_array``) in ctest.
+   * - 22
+     - The model bench built elv_model only when the binary was missing, so a signoff run after
+       an edit of the model, without make, used the old binary.
+     - Low
+     - The bench builds again when a model source is newer than the binary.
+     - model.bench in ctest (a stale binary must fail the bench).
+   * - 23
+     - The hand calculation called the keeper's slowdown of the precharge about 5% (it is 5.3% at
+       ss and 6.6% at tt) and named a signoff run where ``make study`` uses ``signoff sim``.
+     - Low
+     - Both corrected, with the run of the first keeper named.
+     - doc/bkfa_hand_calc.md and ``make study``.
+   * - 24
+     - The README said signoff exits 0 only for PASS and OPEN, but PARTIAL exits 0 too.
+     - Low
+     - The README says so. The Makefile never passes ``--only`` or ``--early``, so make still
+       takes the exit status as the verdict.
+     - README.
+   * - 25
+     - doc/ci_budget.md still gave two corners and the old test counts.
+     - Low
+     - Timed again on clean clones with the three corners.
+     - doc/ci_budget.md.

@@ -10,28 +10,27 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "elvimo.limits.toml"
 STEP = 0.002  # V, DC sweep step
 
-# Each dynamic node, the keeper pMOS gate net that the test opens, and the input states that must
-# discharge it. Every foot that the timer can have on alone is tried, so the carry runs on CE only.
+
+
+def states(lines, keep):
+    """Input states of SI, CI and A that keep() accepts, with the eval lines given."""
+    found = []
+    for index in range(8):
+        bits = {"SI": index & 1, "CI": index >> 1 & 1, "A": index >> 2 & 1}
+        if keep(sum(bits.values())):
+            found.append({**bits, **lines})
+    return found
+
+
+# Each dynamic node, the keeper pMOS gate net that the test opens, the input states that must
+# discharge it, and a state that leaves it to the keeper. The carry runs on its CE foot alone, as it
+# does before SE rises.
+SUM_LINES, CARRY_LINES = {"CE": 1, "SE": 1}, {"CE": 1, "SE": 0}
 NODES = {
-    "xs": {
-        "gate": "sum",
-        "pulls": [
-            {"SI": 1, "CI": 1, "A": 1, "CE": 1, "SE": 1},
-            {"SI": 1, "CI": 0, "A": 0, "CE": 1, "SE": 1},
-            {"SI": 0, "CI": 1, "A": 0, "CE": 1, "SE": 1},
-            {"SI": 0, "CI": 0, "A": 1, "CE": 1, "SE": 1},
-        ],
-        "hold": {"SI": 0, "CI": 0, "A": 0, "CE": 1, "SE": 1},
-    },
-    "xc": {
-        "gate": "KO",
-        "pulls": [
-            {"SI": 1, "CI": 1, "A": 0, "CE": 1, "SE": 0},
-            {"SI": 1, "CI": 0, "A": 1, "CE": 1, "SE": 0},
-            {"SI": 0, "CI": 1, "A": 1, "CE": 1, "SE": 0},
-        ],
-        "hold": {"SI": 0, "CI": 0, "A": 0, "CE": 1, "SE": 0},
-    },
+    "xs": {"gate": "sum", "pulls": states(SUM_LINES, lambda ones: ones % 2 == 1),
+           "hold": states(SUM_LINES, lambda ones: ones == 0)[0]},
+    "xc": {"gate": "KO", "pulls": states(CARRY_LINES, lambda ones: ones == 2),
+           "hold": states(CARRY_LINES, lambda ones: ones == 0)[0]},
 }
 INVERTER_OUTPUT = {"xs": "sum", "xc": "KO"}
 STACK_HEIGHT = {"xs": 4, "xc": 3}  # series nMOS from the node to VSS, foot included

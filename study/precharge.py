@@ -57,7 +57,7 @@ def precharge_times(trace):
             back = trace.crossings("xc", LEVEL, True, later, stop)
             if not back:
                 raise StudyError(f"xc not back at {LEVEL:.0%} of VDD before {stop * 1e9:.3f} ns")
-            times.append((back[0] - later, (si, ci, a), start))
+            times.append((back[0] - later, (si, ci, a), start, evaluation.falls_first))
     if not times:
         raise StudyError("no evaluation discharged the carry node")
     return times
@@ -83,8 +83,8 @@ def main(argv):
             print(f"{options.corner} xc = {share * trace.vdd:.2f} V: pair_uA = {1e6 * pair:.2f} "
                   f"keeper_uA = {1e6 * held:.2f}")
         times = precharge_times(trace)
-        for duration, inputs, rise in times:
-            print(f"{options.corner} SI CI A = {' '.join(map(str, inputs))} at {rise * 1e9:.1f} ns: "
+        for duration, inputs, rise, order in times:
+            print(f"{options.corner} SI CI A = {' '.join(map(str, inputs))} at {rise * 1e9:.1f} ns, {order} first: "
                   f"precharge_ps = {duration * 1e12:.1f}")
         print(f"{options.corner} precharge_min_ps = {min(times)[0] * 1e12:.1f}")
         print(f"{options.corner} precharge_max_ps = {max(times)[0] * 1e12:.1f}")

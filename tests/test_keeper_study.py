@@ -135,3 +135,11 @@ def test_missing_netlist_refused(tmp_path):
 def test_unknown_corner_refused(capsys):
     assert keeper.main(["keeper.py", str(CASES / "keeper_slice.spice"), "--corner", "nokit_corner"]) == 1
     assert "no corner nokit_corner" in capsys.readouterr().err
+
+
+def test_discharging_states():
+    sums = [(state["SI"], state["CI"], state["A"]) for state in keeper.NODES["xs"]["pulls"]]
+    carries = [(state["SI"], state["CI"], state["A"]) for state in keeper.NODES["xc"]["pulls"]]
+    assert sorted(sums) == [(0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 1, 1)]
+    assert sorted(carries) == [(0, 1, 1), (1, 0, 1), (1, 1, 0)]
+    assert all(state["SE"] == 0 and state["CE"] == 1 for state in keeper.NODES["xc"]["pulls"])

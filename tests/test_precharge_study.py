@@ -34,8 +34,9 @@ def late(rows, slot, pulse, extra):
 def test_ideal_precharge():
     times = precharge.precharge_times(trace(bench.copy()))
     assert len(times) == 2 * len(CARRY_SLOTS)
-    for duration, inputs, _ in times:
+    for duration, inputs, _, order in times:
         assert sum(inputs) >= 2
+        assert order in ("SE", "CE")
         # the ideal KO falls DELAY after the later line, plus up to two steps of the waveform
         assert duration == pytest.approx(bench.DELAY + bench.STEP, abs=1.5 * bench.STEP)
 
@@ -52,7 +53,7 @@ def test_longest_and_shortest_in_both_orders(first, second):
 
 def test_time_runs_from_the_later_line():
     times = precharge.precharge_times(trace(late(bench.copy(), 19, bench.CE_FIRST, 0.2 * NS)))
-    found = [duration for duration, _, start in times if start > bench.at(19, bench.CE_FIRST.ce[0] - 0.1 * NS)
+    found = [duration for duration, _, start, _ in times if start > bench.at(19, bench.CE_FIRST.ce[0] - 0.1 * NS)
              and start < bench.at(20, 0)]
     assert found == [pytest.approx(bench.DELAY + 0.2 * NS, abs=2 * bench.STEP)]
 

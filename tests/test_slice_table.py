@@ -53,7 +53,7 @@ def test_ideal_slice_gives_row_rule(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("state, name, start, stop, column", [
-    (CO_WRONG, "v(co)", bench.SE_FIRST.sample - 0.1 * bench.NS, bench.SE_FIRST.precharge, 6),
+    (CO_WRONG, "v(co)", bench.CE_FIRST.sample - 0.1 * bench.NS, bench.CE_FIRST.precharge, 6),
     (KO_WRONG, "v(ko)", bench.SLOT - 0.5 * bench.NS, bench.SLOT, 7),
 ])
 def test_one_wrong_output(tmp_path, capsys, state, name, start, stop, column):
@@ -65,8 +65,8 @@ def test_one_wrong_output(tmp_path, capsys, state, name, start, stop, column):
     assert entries(captured.out) == want
 
 
-def test_second_evaluation_is_not_sampled(tmp_path, capsys):
-    pulse = bench.CE_FIRST
+def test_out_of_order_evaluation_is_not_sampled(tmp_path, capsys):
+    pulse = bench.SE_FIRST
     rows = bench.override(bench.copy(), "v(co)", bench.at(CO_WRONG, pulse.ce[0]), bench.at(CO_WRONG, pulse.precharge), 1.0)
     status, captured = run(tmp_path, capsys, rows)
     assert status == 0
@@ -77,7 +77,7 @@ def test_second_evaluation_is_not_sampled(tmp_path, capsys):
 
 @pytest.mark.parametrize("share, bit", [(0.09, 0), (0.11, None), (0.89, None), (0.91, 1)])
 def test_output_level(tmp_path, capsys, share, bit):
-    start, stop = bench.SE_FIRST.sample - 0.1 * bench.NS, bench.SE_FIRST.precharge
+    start, stop = bench.CE_FIRST.sample - 0.1 * bench.NS, bench.CE_FIRST.precharge
     rows = bench.override(bench.copy(), "v(co)", bench.at(CO_WRONG, start), bench.at(CO_WRONG, stop), share)
     status, captured = run(tmp_path, capsys, rows)
     if bit is None:

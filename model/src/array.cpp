@@ -44,15 +44,17 @@ Vectors final_vectors(Word md, Word mr, int md_bits, int mr_bits, const SliceTab
 }
 
 Word resolve(const Vectors& vectors, int product_bits) {
-  Word result = 0;
+  // P0 and P1 are wired from S, and the top bit is the CRA's carry out, as in the array
+  Word result = vectors.sum & 0b11 & ((Word{1} << product_bits) - 1);
+  if (product_bits <= 2) return result;
   int carry = 0;
-  for (int weight = 0; weight < product_bits; ++weight) {
+  for (int weight = 2; weight < product_bits - 1; ++weight) {
     int s = bit(vectors.sum, weight);
     int c = bit(vectors.carry, weight);
     result = with_bit(result, weight, s ^ c ^ carry);
     carry = (s & c) | (s & carry) | (c & carry);
   }
-  return with_bit(result, product_bits, carry);
+  return with_bit(result, product_bits - 1, carry);
 }
 
 Word product(Word md, Word mr, int md_bits, int mr_bits, const SliceTable& table) {

@@ -213,7 +213,7 @@ void test_one_wrong_entry() {
                                                                          std::to_string(span.low) + ".." +
                                                                          std::to_string(span.high));
   model::ProductCheck check = model::check_products(8, 8, table);
-  expect(check.wrong == 54910 && check.first_md == 2 && check.first_mr == 3 && check.first_product == 8,
+  expect(check.wrong == 54634 && check.first_md == 2 && check.first_mr == 6 && check.first_product == 16,
          "one wrong entry gives " + std::to_string(check.wrong) + " wrong products, first " +
              pair_name(check.first_md, check.first_mr));
 }
@@ -246,9 +246,12 @@ void test_sum_fault_of_sf_cold() {
   expect(model::find_cra_span(8, 8, table).width() == 13, "SO=0 at SI=CI=A=1 changes the 8x8 CRA width");
 }
 
-void test_resolve_keeps_overflow() {
-  model::Vectors vectors{0b1000, 0b1000};
-  expect(model::resolve(vectors, 4) == 0b10000, "the CRA drops its carry out");
+void test_resolve_wires_the_array() {
+  expect(model::resolve({0b0100, 0b0100}, 4) == 0b1000, "the CRA drops its carry out");
+  expect(model::resolve({0b0011, 0b0000}, 4) == 0b0011, "P0 and P1 are not S(0) and S(1)");
+  expect(model::resolve({0b0000, 0b0010}, 4) == 0, "a carry at C(1) reaches P");
+  expect(model::resolve({0b1000, 0b1000}, 4) == 0, "the top weight's S or C reaches P");
+  expect(model::resolve({0b0001, 0b0000}, 1) == 0b1, "a 1-bit product is not S(0)");
 }
 
 }  // namespace
@@ -275,7 +278,7 @@ int main(int argc, char** argv) {
   test_empty_span();
   test_products(4, 256);
   test_products(8, 65536);
-  test_resolve_keeps_overflow();
+  test_resolve_wires_the_array();
   test_state_order();
   test_ideal_entries();
   test_table_files();

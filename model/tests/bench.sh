@@ -103,7 +103,7 @@ cmp -s "$cases/table_ideal.txt" "$work/run/slice_table.txt" || fail "slice_table
 
 # WRONG PRODUCTS PASS THROUGH
 run_bench "$cases/table_one_wrong.txt" || fail "bench on a table with one wrong entry exited non-zero"
-expect_output $'cra_width_4 = 6\ncra_width_8 = 14\nwrong_products_8 = 54910\n' "one wrong entry"
+expect_output $'cra_width_4 = 6\ncra_width_8 = 14\nwrong_products_8 = 54634\n' "one wrong entry"
 
 # REFUSED TABLE
 run_bench "$cases/table_short.txt" && fail "a short table passed"
@@ -157,6 +157,16 @@ for status in 2 3 4 5; do
   run_bench "$cases/table_ideal.txt" && fail "a model run with status $status passed"
   [[ ! -s $work/out ]] || fail "a model run with status $status gave figures"
 done
+
+# STALE BINARY
+# A model source newer than the binary sends the bench to cmake, which has nothing to build in the
+# stand-in root, so the bench must fail rather than print the old binary's figures.
+stub 'echo "cra_width = 5"; echo "wrong_products_8 = 0"'
+mkdir -p "$work/root/model/src"
+touch -d '+1 minute' "$work/root/model/src/array.cpp"
+run_bench "$cases/table_ideal.txt" && fail "a binary older than its sources was used"
+[[ ! -s $work/out ]] || fail "a stale binary gave figures"
+rm -rf "$work/root/model"
 
 if ((failures)); then
   echo "$failures failures" >&2

@@ -139,8 +139,8 @@ grep -q "SI=1 CI=0 A=0 KI=0 M=1 gives CO=1" "$work/err" || fail "the wrong entry
 run 1 "$work/width" width 8 8 --table "$wrong"
 expect_figure cra_width 14 "$work/width"
 run 1 "$work/check" check 8 --table "$wrong"
-expect_figure wrong_products_8 54910 "$work/check"
-grep -q "first MD=2 MR=3 gives P=8, expected 6" "$work/err" || fail "check 8 with one wrong entry: $(cat "$work/err")"
+expect_figure wrong_products_8 54634 "$work/check"
+grep -q "first MD=2 MR=6 gives P=16, expected 12" "$work/err" || fail "check 8 with one wrong entry: $(cat "$work/err")"
 
 # expect_table_refused TABLE WHERE: both commands refuse TABLE with a message naming WHERE
 expect_table_refused() {

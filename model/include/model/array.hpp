@@ -22,8 +22,9 @@ Vectors apply_row(const Vectors& in, int row, int md_bits, Word md, bool multipl
 std::vector<Vectors> trace(Word md, Word mr, int md_bits, int mr_bits, const SliceTable& table = ideal_table());
 Vectors final_vectors(Word md, Word mr, int md_bits, int mr_bits, const SliceTable& table = ideal_table());
 
-// Ripple carry-resolution adder over every product weight. A carry out of the top weight is kept
-// in the result, so an overflow shows as a wrong product.
+// The product as the array forms it: P0 = S(0) and P1 = S(1), a ripple CRA over weights 2 to
+// product_bits - 2, and its carry out as the top bit. C(0), C(1) and anything at the top weight are
+// not wired to P, so a slice that puts a bit there gives a wrong product.
 Word resolve(const Vectors& vectors, int product_bits);
 Word product(Word md, Word mr, int md_bits, int mr_bits, const SliceTable& table = ideal_table());
 

@@ -27,7 +27,8 @@ The project needs the `signoff` command, which runs the kit's DRC and LVS, extra
 logic checks and our benches on extracted netlists at the three corners of the specification (tt,
 ss and sf_cold). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 item that fails is listed in `signoff/pending` with its reason. `make signoff` passes exactly when
-signoff exits 0, which it does for those two verdicts only. Until that list is empty, no release is made. The locked
+signoff exits 0, which it does for those two verdicts and for `SIGNOFF PARTIAL`, a verdict that only
+`--only` and `--early` give and that the Makefile never asks for. Until that list is empty, no release is made. The locked
 specification is `signoff/elvimo.limits.toml` (and `signoff/elvimo_mul8.limits.toml` for the 8x8
 proof), and it is never edited here.
 

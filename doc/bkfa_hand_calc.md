@@ -6,9 +6,10 @@ the weakest n-stack that discharges the node. We size it on the DC fight at the 
 point, with the keeper fully on (gate at VSS) and the node held at the trip voltage. The ratio of the
 stack current to the keeper current there is the margin.
 
-The figures below were made on the layout of commit 134eab9: `signoff extract` gave
-build/extracted/elv_bkfa.spice, `make study` ran study/keeper.py and study/precharge.py on it, and
-the precharge times come from the bkfa bench of `signoff run signoff/elvimo.toml` on the same commit.
+The figures below were made on the layout of commit 134eab9 by `make study`. It extracts the slice
+with `signoff extract`, runs study/keeper.py on the netlist, and runs the bkfa bench at tt and ss
+through `signoff sim` for study/precharge.py, which reads the bench's waveform. The bkfa bench of
+`signoff run signoff/elvimo.toml` on the same commit gave the same precharge times.
 
 ## Keepers
 
@@ -61,7 +62,7 @@ the lifted sources of the middle devices. The keeper agrees within 1%. Either wa
 at least twice the keeper current at the worst corner, and the bkfa bench passes at all three
 corners (SO settles 633 ps after SE at sf_cold, where it stalled before).
 
-The longer keeper makes the carry precharge below about 5% slower. We have not measured the hold of a
+The longer keeper makes the carry precharge below 5 to 7% slower. We have not measured the hold of a
 precharged node against leakage with the new keeper; that is the storage row of the mul4 bench.
 
 ## Carry precharge
@@ -69,8 +70,8 @@ precharged node against leakage with the new keeper; that is the storage row of 
 The carry node xc precharges through MPC1 and MPC2 in series (W = 0.30 um, L = 0.13 um) once both CE
 and SE are low. We check the simulated precharge time against a charge estimate, t = Q / I, at ss
 (mos_ss, 1.08 V, 125 C) and at tt, using the wiring capacitance of the extracted layout. The vector is
-SI = CI = 1, A = 0 with M = 1, in the evaluation that lowers SE first, and t runs from the 50% fall of
-the later eval line to xc at 90% of VDD.
+SI = CI = 1, A = 0 with M = 1, in the evaluation that lowers CE first, as the row timer does, and t runs
+from the 50% fall of the later eval line (SE) to xc at 90% of VDD.
 
 ### Charge
 
@@ -138,10 +139,10 @@ close to the trip point.
 
 | Corner | Q to trip (fC) | I (uA) | Q above trip (fC) | I (uA) | t estimated (ps) | t simulated (ps) | Simulated / estimated |
 |---|---|---|---|---|---|---|---|
-| ss | 6.79 | 16.0 | 2.77 | 14.4 | 617 | 626 | 1.01 |
-| tt | 7.84 | 29.0 | 3.18 | 26.0 | 392 | 395 | 1.01 |
+| ss | 6.79 | 16.0 | 2.77 | 14.4 | 617 | 616 | 1.00 |
+| tt | 7.84 | 29.0 | 3.18 | 26.0 | 392 | 389 | 0.99 |
 
-The simulated times are those that study/precharge.py reads from the bkfa bench's waveform of the same
-signoff run. Over every evaluation that discharges xc, it precharges in 389 to 412 ps at tt and 616 to
-651 ps at ss. The weaker keeper adds about 30 ps at both corners, against 371 and 595 ps for the same
-vector with the first keeper.
+Over every evaluation that discharges xc, in both orders of the eval lines, it precharges in 389 to
+412 ps at tt and 616 to 651 ps at ss. The weaker keeper adds 31 ps at ss and 24 ps at tt. With the
+first keeper the same vector took 585 and 365 ps (study/precharge.py on the bkfa bench's waveform of
+the layout of commit 0f3f5ea).
