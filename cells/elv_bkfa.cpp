@@ -42,7 +42,7 @@ static_assert(ki_piece_length * rules::Mn_a >= rules::Mn_d);
 
 // PLACEMENT
 constexpr Coord side_activ = 120;           // Act.b / 2 or more from the side
-constexpr Coord fs_gap = 230;               // over Act.b, so the A tap clears the xs strap
+constexpr Coord fs_gap = 230;               // least gap between the fs strips, over Act.b
 constexpr Coord keeper_contact_y = 2890;    // Cnt.e under the narrow keeper Activ, above the band
 constexpr Coord jog_bottom = 1400;          // Gat.b over the poly contacts at level 1
 constexpr Coord jog_top = jog_bottom + rules::Gat_a;
@@ -199,8 +199,7 @@ std::unique_ptr<Cell> build_elv_bkfa(bool dump) {
   keep(draw_chain(cell, {Row::nmos, first_carry_gate - place_chain({Row::nmos, 0, carry_strip}).x.at("MNC2"),
                          carry_strip}));
 
-  // The fs Metal2 keeps Mn.b from the A pin's stack.
-  // A's Metal1 keeps M1.b from the nc2 strap.
+  // A's Metal1 keeps M1.b from the nc2 strap, and the fs Metal2 keeps Mn.b from A's stack.
   Coord a_pin = x.at("nc2_b") + wire_half + rules::M1_b + via_side;
   Coord right = keep(draw_chain(
       cell, {Row::nmos, a_pin + stack_half_width + rules::Mn_b + via_metal2_end - contact_activ_half,
