@@ -57,10 +57,11 @@ signoff: views
 
 test: views ctest pytest signoff
 
-# keeper and precharge figures of doc/bkfa_hand_calc.md, on the extracted slice
+# keeper, hold and precharge figures of doc/bkfa_hand_calc.md, on the extracted slice
 study: views
 	signoff extract signoff/elvimo.toml elv_bkfa
 	python3 study/keeper.py $(BUILD)/extracted/elv_bkfa.spice --devices
+	python3 study/hold.py $(BUILD)/extracted/elv_bkfa.spice
 	for corner in tt ss; do \
 	  signoff sim signoff/elvimo.toml bkfa --corner $$corner >/dev/null && \
 	  python3 study/precharge.py $(BUILD)/extracted/elv_bkfa.spice $(BUILD)/signoff/elvimo.sim.bkfa/spec/bkfa/$$corner \

@@ -202,10 +202,11 @@ Reading of the review repairs
 
 The keepers of finding 19 grew the bit pitch from 32 to 33 sites, so one reader who had no part in
 the repairs went through them. The reader simulated the cases that a weaker keeper could lose and
-found no fault there. With SE high for 1 us at ss and sf_cold, held nodes stayed within 2 mV of VDD in
-all eight states of SI, CI and A. With every internal stack node started at 0 V, charge sharing took
-xs down to 0.905 V at ss and 0.940 V at sf_cold, far above the inverter trip points (0.547 V and
-0.579 V). The findings below were all of low severity.
+found no fault there. We then committed those runs as ``study/hold.py``, which ``make study`` runs
+(figures in doc/bkfa_hand_calc.md). With SE held high for 1 us, no held node fell below 98.4% of VDD
+at any corner. With every internal stack node started at VSS, charge sharing took xs down to 83.3%
+of VDD at tt, 84.0% at ss and 87.0% at sf_cold, far above the inverter trip points (50%, 51% and
+54% of VDD). The findings below were all of low severity.
 
 .. list-table::
    :header-rows: 1

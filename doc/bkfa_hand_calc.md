@@ -7,7 +7,7 @@ point, with the keeper fully on (gate at VSS) and the node held at the trip volt
 stack current to the keeper current there is the margin.
 
 The figures below were made on the layout of commit 134eab9 by `make study`. It extracts the slice
-with `signoff extract`, runs study/keeper.py on the netlist, and runs the bkfa bench at tt and ss
+with `signoff extract`, runs study/keeper.py and study/hold.py on the netlist, and runs the bkfa bench at tt and ss
 through `signoff sim` for study/precharge.py, which reads the bench's waveform. The bkfa bench of
 `signoff run signoff/elvimo.toml` on the same commit gave the same precharge times.
 
@@ -62,8 +62,26 @@ the lifted sources of the middle devices. The keeper agrees within 1%. Either wa
 at least twice the keeper current at the worst corner, and the bkfa bench passes at all three
 corners (SO settles 633 ps after SE at sf_cold, where it stalled before).
 
-The longer keeper makes the carry precharge below 5 to 7% slower. We have not measured the hold of a
-precharged node against leakage with the new keeper; that is the storage row of the mul4 bench.
+### Hold and charge sharing
+
+A weaker keeper must still hold a node that stays precharged. study/hold.py runs the extracted slice
+at each corner over the eight states of SI, CI and A with M = 1, in two ways. A hold run sets the
+inputs during precharge, raises CE at 1 ns and SE at 2 ns, and holds SE high for 1 us. A sharing run
+starts with CE and SE high, the node at VDD and every internal stack node at VSS, which is more charge
+than the array can leave there. The table gives the lowest level that a node meant to stay high
+reached, as a share of VDD.
+
+| Corner | Hold, least (% of VDD) | Sharing, least (% of VDD) | Inverter trip (% of VDD) |
+|---|---|---|---|
+| tt | 98.4 (xc, A = 1) | 83.3 (xs, inputs low) | 50.3 |
+| ss | 98.6 (xc, A = 1) | 84.0 (xs, inputs low) | 50.6 |
+| sf_cold | 98.7 (xc, A = 1) | 87.0 (xs, inputs low) | 53.6 |
+
+The lowest hold level is a coupling dip at the eval edges, not a droop, and the worst sharing case
+stays far above the trip point. The storage row of the mul4 bench will measure the held products of
+the array.
+
+The longer keeper makes the carry precharge below 5 to 7% slower.
 
 ## Carry precharge
 
