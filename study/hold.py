@@ -11,8 +11,7 @@ SHARING = ("10p", "20n")   # enough for the internal nodes to share their charge
 SETTLE = 2.2e-9    # s, CE rises at 1 ns and SE at 2 ns in the hold runs
 
 
-class StudyError(Exception):
-    pass
+StudyError = keeper.StudyError
 
 
 # DECKS
@@ -101,7 +100,7 @@ def main(argv):
                 share, _, bits, node = judge([item for item in runs if item[0] == mode], vdd)
                 state = " ".join(map(str, bits))
                 print(f"{name} {mode} least_held_pct = {100 * share:.1f} ({node} at SI CI A = {state})")
-    except (StudyError, keeper.StudyError) as error:
+    except StudyError as error:
         print(f"hold.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -64,13 +65,22 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("set num_threads=1\n" + models)
 
 
+# the same failures that the model bench looks for in its log
+NGSPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|^error:|timestep too small|interrupted due to error|"
+                            r"unknown model type|unable to open|no such command", re.IGNORECASE | re.MULTILINE)
+
+
 def ngspice(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
+    # SPICE_USERINIT_DIR is read before the run folder, so it must point there too
+    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=environment)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or NGSPICE_ERRORS.search(log):
         raise StudyError(f"ngspice failed in {folder}, see run.log")
 
 

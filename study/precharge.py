@@ -14,8 +14,7 @@ COLUMNS = {**bkfa_post.COLUMNS, "xc": "v(xdut.xc)"}
 LEVEL = 0.9
 
 
-class StudyError(Exception):
-    pass
+StudyError = keeper.StudyError
 
 
 # CURRENTS
@@ -88,7 +87,7 @@ def main(argv):
                   f"precharge_ps = {duration * 1e12:.1f}")
         print(f"{options.corner} precharge_min_ps = {min(times)[0] * 1e12:.1f}")
         print(f"{options.corner} precharge_max_ps = {max(times)[0] * 1e12:.1f}")
-    except (StudyError, keeper.StudyError, waves.BenchError) as error:
+    except (StudyError, waves.BenchError) as error:
         print(f"precharge.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -143,3 +143,13 @@ def test_discharging_states():
     assert sorted(sums) == [(0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 1, 1)]
     assert sorted(carries) == [(0, 1, 1), (1, 0, 1), (1, 1, 0)]
     assert all(state["SE"] == 0 and state["CE"] == 1 for state in keeper.NODES["xc"]["pulls"])
+
+
+@pytest.mark.parametrize("line, refused", [
+    ("Warning: Model issue on line 4037 : Unknown model type psp103va - ignored", True),
+    ("doAnalyses: TRAN:  Timestep too small", True),
+    ("Error on line 9 or its substitute:", True),
+    ("Note: No compatibility mode selected!", False),
+])
+def test_ngspice_log_errors(line, refused):
+    assert bool(keeper.NGSPICE_ERRORS.search(f"Circuit: fight\n{line}\n")) == refused
