@@ -1,27 +1,19 @@
 #include <filesystem>
 #include <fstream>
-#include <functional>
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
-#include <map>
 #include <string>
 #include <vector>
 
-#include "elv_bkfa.hpp"
+#include "registry.hpp"
 
 namespace {
 
 int usage() {
-  std::cerr << "usage: elv_cells --gds DIR --lef DIR CELL...\n";
+  std::cerr << "usage: elv_cells --gds DIR --lef DIR CELL...\n"
+               "       elv_cells --list\n";
   return 2;
-}
-
-geom::LefOptions slice_pins(std::map<std::string, geom::LefPin> pins) {
-  geom::LefOptions options;
-  options.macro_class = "BLOCK";
-  options.pins = std::move(pins);
-  return options;
 }
 
 // The committed LEF is a copy of this file, so it names its generator on the first line.
@@ -35,46 +27,53 @@ void mark_generated(const std::string& path) {
   if (!out) throw std::runtime_error("cannot write " + path);
 }
 
+// one line a cell: its name, LEF class and each pin as NAME:DIRECTION:USE
+void list_cells() {
+  for (const cells::CellEntry& entry : cells::registry()) {
+    std::cout << entry.name << " " << entry.lef.macro_class;
+    for (const auto& [pin, options] : entry.lef.pins)
+      std::cout << " " << pin << ":" << options.direction << ":" << options.use;
+    std::cout << "\n";
+  }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
   std::string gds_dir, lef_dir;
   std::vector<std::string> names;
-  bool dump = false;
+  bool dump = false, list = false;
   for (int i = 1; i < argc; ++i) {
     std::string arg = argv[i];
     if ((arg == "--gds" || arg == "--lef") && i + 1 < argc)
       (arg == "--gds" ? gds_dir : lef_dir) = argv[++i];
     else if (arg == "--dump")
       dump = true;
+    else if (arg == "--list")
+      list = true;
     else if (!arg.empty() && arg[0] == '-')
       return usage();
     else
       names.push_back(arg);
   }
+  if (list) {
+    if (argc != 2) return usage();
+    list_cells();
+    return 0;
+  }
   if (gds_dir.empty() || lef_dir.empty() || names.empty()) return usage();
-
-  const geom::LefPin input{"INPUT", "SIGNAL"}, output{"OUTPUT", "SIGNAL"};
-  const std::map<std::string, std::function<std::unique_ptr<geom::Cell>()>> builders = {
-      {"elv_bkfa", [&] { return cells::build_elv_bkfa(dump); }},
-  };
-  const std::map<std::string, geom::LefOptions> lef_options = {
-      {"elv_bkfa", slice_pins({{"SI", input}, {"CI", input}, {"A", input}, {"KI", input}, {"CE", input},
-                               {"SE", input}, {"M", input}, {"MB", input}, {"SO", output}, {"CO", output},
-                               {"KO", output}, {"VDD", {"INOUT", "POWER"}}, {"VSS", {"INOUT", "GROUND"}}})},
-  };
 
   try {
     for (const std::string& name : names) {
-      auto builder = builders.find(name);
-      if (builder == builders.end()) {
+      const cells::CellEntry* entry = cells::find_cell(name);
+      if (!entry) {
         std::cerr << "elv_cells: no generator for cell " << name << "\n";
         return 1;
       }
-      auto cell = builder->second();
+      auto cell = entry->build(dump);
       geom::write_gds(*cell, (std::filesystem::path(gds_dir) / (name + ".gds")).string());
       std::string lef = (std::filesystem::path(lef_dir) / (name + ".lef")).string();
-      geom::write_lef(*cell, lef, lef_options.at(name));
+      geom::write_lef(*cell, lef, entry->lef);
       mark_generated(lef);
     }
   } catch (const std::exception& error) {

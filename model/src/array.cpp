@@ -13,11 +13,13 @@ Word with_bit(Word vector, int weight, int value) {
 
 }  // namespace
 
-Vectors apply_row(const Vectors& in, int row, int md_bits, Word md, bool multiplier_bit, const SliceTable& table) {
+Vectors apply_row(const Vectors& in, int row, int md_bits, Word md, bool multiplier_bit, const SliceTable& table,
+                  const SliceObserver& observe) {
   Vectors out = in;
   int lateral_carry = 0;  // KI of the LSB cell, tied low by elv_end
   for (int weight = row; weight < row + md_bits; ++weight) {
     SliceInputs cell{bit(in.sum, weight), bit(in.carry, weight), bit(md, weight - row), lateral_carry, multiplier_bit};
+    if (observe) observe(row, weight, cell);
     const SliceOutputs& result = table(cell);
     out.sum = with_bit(out.sum, weight, result.so);
     out.carry = with_bit(out.carry, weight, result.co);
@@ -37,9 +39,11 @@ std::vector<Vectors> trace(Word md, Word mr, int md_bits, int mr_bits, const Sli
   return rows;
 }
 
-Vectors final_vectors(Word md, Word mr, int md_bits, int mr_bits, const SliceTable& table) {
+Vectors final_vectors(Word md, Word mr, int md_bits, int mr_bits, const SliceTable& table,
+                      const SliceObserver& observe) {
   Vectors vectors;
-  for (int row = 0; row < mr_bits; ++row) vectors = apply_row(vectors, row, md_bits, md, bit(mr, row), table);
+  for (int row = 0; row < mr_bits; ++row)
+    vectors = apply_row(vectors, row, md_bits, md, bit(mr, row), table, observe);
   return vectors;
 }
 

@@ -1,7 +1,9 @@
 #include "model/array.hpp"
+#include "model/census.hpp"
 
 #include <charconv>
 #include <cstdint>
+#include <iomanip>
 #include <iostream>
 #include <optional>
 #include <random>
@@ -19,6 +21,8 @@ const char* const usage =
     "usage: elv_model width N M [--table FILE]   CRA span over every N-bit MD and M-bit MR\n"
     "       elv_model check N [--table FILE]     every NxN pair against MD*MR\n"
     "       elv_model vectors N SEED COUNT       operand list for a bench\n"
+    "       elv_model census N [MD MR]           slice states and bypass pulses of every NxN pair,\n"
+    "                                            or of one pair\n"
     "\n"
     "With --table, every cell of every row follows the elv_bkfa slice table in FILE (lines of\n"
     "SI CI A KI M SO CO KO, one for each of the 32 input states) in place of the BK row rule.\n"
@@ -197,6 +201,48 @@ int run_vectors(const Command& command) {
   return as_expected;
 }
 
+// CENSUS
+void print_count(const std::string& name, std::uint64_t total, std::uint64_t pairs) {
+  std::cout << name << " = " << total << "\n"
+            << name << "_avg = " << std::fixed << std::setprecision(3)
+            << static_cast<double>(total) / static_cast<double>(pairs) << "\n";
+}
+
+int run_census(const Command& command) {
+  const std::vector<std::string>& arguments = command.arguments;
+  if (command.table_path) throw UsageError("census takes no --table");
+  if (arguments.size() != 2 && arguments.size() != 4)
+    throw UsageError("census takes N, or N MD MR, got " + std::to_string(arguments.size() - 1) + " arguments");
+  int bits = parse_bits(arguments[1], "N");
+  limit_search(bits, bits);
+
+  model::Census census;
+  if (arguments.size() == 4) {
+    unsigned long top = (1UL << bits) - 1;
+    model::Word md = parse(arguments[2], "MD", 0, top);
+    model::Word mr = parse(arguments[3], "MR", 0, top);
+    model::count_pair(census, md, mr, bits, bits);
+    std::cout << "md = " << md << "\n" << "mr = " << mr << "\n";
+  } else {
+    census = model::take_census(bits, bits);
+  }
+
+  std::cout << "pairs = " << census.pairs << "\n";
+  print_count("adding_rows", census.adding_rows, census.pairs);
+  print_count("bypassing_rows", census.bypassing_rows, census.pairs);
+  print_count("adding_slices", census.adding_slices(), census.pairs);
+  for (int state = 0; state < 8; ++state) {
+    std::string name = "state_s";
+    for (int input = 2; input >= 0; --input) name += std::to_string(state >> input & 1);  // SI CI A
+    print_count(name, census.adding_states[state], census.pairs);
+  }
+  print_count("adding_ki_high", census.adding_ki, census.pairs);
+  print_count("bypassing_slices", census.bypassing_slices, census.pairs);
+  print_count("bypass_si_pulses", census.bypass_si_pulses, census.pairs);
+  print_count("bypass_ci_pulses", census.bypass_ci_pulses, census.pairs);
+  return as_expected;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -208,6 +254,7 @@ int main(int argc, char** argv) {
     if (name == "width") return run_width(command);
     if (name == "check") return run_check(command);
     if (name == "vectors") return run_vectors(command);
+    if (name == "census") return run_census(command);
     throw UsageError("unknown command '" + name + "'");
   } catch (const UsageError& error) {
     std::cerr << "elv_model: " << error.what() << "\n" << usage;

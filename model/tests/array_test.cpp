@@ -48,6 +48,20 @@ void test_end_slice_drives_top_carry() {
   expect(out.carry == 0, "a dormant row's end slice does not drive C(i+N) from a KO of 0");
 }
 
+void test_observer_sees_every_slice() {
+  std::vector<std::pair<int, int>> seen;
+  model::final_vectors(9, 5, 4, 4, model::ideal_table(), [&](int row, int weight, const model::SliceInputs& cell) {
+    seen.emplace_back(row, weight);
+    expect(cell.m == (row == 0 || row == 2), "row " + std::to_string(row) + " shows M=" + std::to_string(cell.m));
+  });
+  expect(seen.size() == 16, "the observer saw " + std::to_string(seen.size()) + " slices of 16");
+  for (std::size_t index = 0; index < seen.size(); ++index) {
+    int row = static_cast<int>(index / 4);
+    expect(seen[index] == std::make_pair(row, row + static_cast<int>(index % 4)),
+           "slice " + std::to_string(index) + " is not row " + std::to_string(row) + " from its LSB up");
+  }
+}
+
 // TRACES
 void test_design_review_trace() {
   std::vector<model::Vectors> rows = model::trace(15, 15, 4, 4);
@@ -268,6 +282,7 @@ int main(int argc, char** argv) {
   test_lowest_cell_clears_its_carry();
   test_carry_moves_up_one_weight();
   test_end_slice_drives_top_carry();
+  test_observer_sees_every_slice();
   test_design_review_trace();
   test_partial_products(4);
   test_partial_products(8);

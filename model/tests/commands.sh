@@ -185,6 +185,53 @@ done
 "$model" vectors 8 $((seed + 1)) 50 >"$work/other"
 cmp -s "$work/other" "$cases/pairs_8x8.txt" && fail "another seed gave the same pairs"
 
+# CENSUS
+# The hand-worked pairs are compared line by line, averages included.
+for pair in "9 15" "0 0" "15 5"; do
+  read -r md mr <<<"$pair"
+  expected=$cases/census_4x4_md${md}_mr${mr}.txt
+  run 0 "$work/census" census 4 "$md" "$mr"
+  diff <(grep -v '^#' "$expected") "$work/census" >"$work/diff" || fail "census 4 $pair differs from $expected: $(cat "$work/diff")"
+done
+
+# Every 4x4 pair counted alone must add up to the census of all of them.
+run 0 "$work/census_all" census 4
+for md in {0..15}; do
+  for mr in {0..15}; do
+    "$model" census 4 "$md" "$mr"
+  done
+done | awk -F' = ' '$1 !~ /_avg$/ && $1 != "md" && $1 != "mr" { sum[$1] += $2 }
+  END { for (name in sum) print name " = " sum[name] }' | sort >"$work/census_sum"
+grep -v '_avg = ' "$work/census_all" | sort | diff - "$work/census_sum" >"$work/diff" ||
+  fail "the 256 single-pair censuses do not add up to census 4: $(cat "$work/diff")"
+
+run 0 "$work/census" census 8
+expect_figure pairs 65536 "$work/census"
+expect_figure adding_rows 262144 "$work/census"
+expect_figure bypassing_rows 262144 "$work/census"
+expect_figure adding_slices 2097152 "$work/census"
+expect_figure bypassing_slices 2097152 "$work/census"
+grep -qx "adding_rows_avg = 4.000" "$work/census" || fail "census 8 does not give adding_rows_avg = 4.000"
+states=0
+for state in 000 001 010 011 100 101 110 111; do
+  count=$(value "state_s$state" "$work/census") || { fail "state_s$state missing from census 8"; continue; }
+  states=$((states + count))
+done
+[[ $states == 2097152 ]] || fail "the census 8 states add up to $states, not 2097152 adding slices"
+
+run 0 "$work/census" census 10 1023 1023
+expect_figure adding_slices 100 "$work/census"
+expect_refused census
+expect_refused census 11
+expect_refused census 0
+expect_refused census 4 9
+expect_refused census 4 9 15 1
+expect_refused census 4 16 15
+expect_refused census 4 9 16
+expect_refused census 4 -1 15
+expect_refused census 4 9 x
+expect_refused census 4 --table "$cases/table_ideal.txt"
+
 # the parser itself must fail on a garbled line
 printf 'cra_width = 5x\n' >"$work/garbled"
 value cra_width "$work/garbled" >/dev/null && fail "garbled figure parsed"

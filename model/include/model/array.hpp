@@ -1,5 +1,6 @@
 #pragma once
 #include <cstdint>
+#include <functional>
 #include <vector>
 
 #include "model/table.hpp"
@@ -13,14 +14,18 @@ struct Vectors {
   Word carry = 0;  // C
 };
 
+// sees the inputs of every elv_bkfa slice as its row is applied, LSB cell first
+using SliceObserver = std::function<void(int row, int weight, const SliceInputs& inputs)>;
+
 // Every cell of the row follows the table, dormant (MR(i)=0) or not, and the end slice at weight
 // i+N passes the MSB cell's KO down as C(i+N). Weights outside the row and its end slice pass unchanged.
 Vectors apply_row(const Vectors& in, int row, int md_bits, Word md, bool multiplier_bit,
-                  const SliceTable& table = ideal_table());
+                  const SliceTable& table = ideal_table(), const SliceObserver& observe = nullptr);
 
 // S and C leaving each row, row 0 first
 std::vector<Vectors> trace(Word md, Word mr, int md_bits, int mr_bits, const SliceTable& table = ideal_table());
-Vectors final_vectors(Word md, Word mr, int md_bits, int mr_bits, const SliceTable& table = ideal_table());
+Vectors final_vectors(Word md, Word mr, int md_bits, int mr_bits, const SliceTable& table = ideal_table(),
+                      const SliceObserver& observe = nullptr);
 
 // The product as the array forms it: P0 = S(0) and P1 = S(1), a ripple CRA over weights 2 to
 // product_bits - 2, and its carry out as the top bit. C(0), C(1) and anything at the top weight are

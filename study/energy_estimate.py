@@ -1,0 +1,118 @@
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+STATES = [f"{state:03b}" for state in range(8)]  # SI CI A
+SLICE_FIGURES = [f"e_add_s{state}_fJ" for state in STATES] + ["e_lines_fJ", "e_bypass_si_fJ", "e_bypass_ci_fJ"]
+CENSUS_FIGURES = ["pairs", "adding_slices", "bypass_si_pulses", "bypass_ci_pulses"] + [f"state_s{state}"
+                                                                                      for state in STATES]
+LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+class EstimateError(Exception):
+    pass
+
+
+# NAME = VALUE FILES
+def read_figures(lines, source):
+    figures = {}
+    for number, line in enumerate(lines, 1):
+        line = line.rstrip("\n")
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise EstimateError(f"{source}:{number}: expected 'name = value', got '{line}'")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise EstimateError(f"{source}:{number}: {name} is '{text}', not a number")
+        if not math.isfinite(value):
+            raise EstimateError(f"{source}:{number}: {name} is {text}")
+        if name in figures:
+            raise EstimateError(f"{source}:{number}: {name} is given twice")
+        figures[name] = value
+    return figures
+
+
+def read_file(path):
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise EstimateError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+    return read_figures(text.splitlines(), path)
+
+
+def require(figures, names, source):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise EstimateError(f"{', '.join(missing)} missing from {source}")
+
+
+# ESTIMATE
+# Every adding slice draws its state's logic energy and one cycle of CE and SE. A bypassed slice draws
+# energy only for each SI or CI input at 1, which rises at evaluation and falls at precharge.
+
+def estimate(census, energy, census_source="the census", energy_source="the slice figures"):
+    require(census, CENSUS_FIGURES, census_source)
+    require(energy, SLICE_FIGURES, energy_source)
+    pairs = census["pairs"]
+    if pairs < 1:
+        raise EstimateError(f"the census counts {pairs:g} pairs")
+    states = sum(census[f"state_s{state}"] for state in STATES)
+    if states != census["adding_slices"]:
+        raise EstimateError(f"the census states add up to {states:g}, not adding_slices = "
+                            f"{census['adding_slices']:g}")
+    for name in SLICE_FIGURES:
+        if energy[name] < 0:
+            raise EstimateError(f"{name} = {energy[name]:g} is negative")
+
+    logic = sum(census[f"state_s{state}"] * energy[f"e_add_s{state}_fJ"] for state in STATES)
+    lines = census["adding_slices"] * energy["e_lines_fJ"]
+    bypass = (census["bypass_si_pulses"] * energy["e_bypass_si_fJ"]
+              + census["bypass_ci_pulses"] * energy["e_bypass_ci_fJ"])
+    per_product = [value / pairs / 1000 for value in (logic, lines, bypass)]
+    return dict(zip(("logic_pJ", "lines_pJ", "bypass_pJ"), per_product), total_pJ=sum(per_product))
+
+
+# COMMAND LINE
+def given_figure(text):
+    name, _, value = text.partition("=")
+    return read_figures([f"{name.strip()} = {value.strip()}"], f"--figure {text}")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="energy_estimate.py")
+    parser.add_argument("census", help="the output of elv_model census 8")
+    parser.add_argument("--run", help="a signoff run folder of the bkfa_energy bench")
+    parser.add_argument("--corner", help="the corner of that run whose figures are read")
+    parser.add_argument("--figure", action="append", default=[], metavar="NAME=VALUE",
+                        help="a slice figure in fJ, taken over the run's")
+    options = parser.parse_args(argv[1:])
+    try:
+        census = read_file(options.census)
+        energy, sources = {}, []
+        if options.run or options.corner:
+            if not (options.run and options.corner):
+                raise EstimateError("--run and --corner go together")
+            post_log = Path(options.run) / "spec" / "bkfa_energy" / options.corner / "post.log"
+            energy = read_file(post_log)
+            sources.append(str(post_log))
+        for text in options.figure:
+            energy.update(given_figure(text))
+        if options.figure:
+            sources.append("--figure")
+        result = estimate(census, energy, options.census, " and ".join(sources) or "the command line")
+    except EstimateError as error:
+        print(f"energy_estimate.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,4 @@
+# a configuration whose only cell is not elv_bkfa
+[[cell]]
+name = "elv_dly"
+ports = "A Y VDD VSS"
