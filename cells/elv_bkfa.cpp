@@ -33,19 +33,25 @@ constexpr Coord lone_pad_half_width = 185, lone_pad_half_height = 125;  // M1.d
 constexpr Coord stack_half_width = 150;                           // Mn.c1 and Vn.c1 past the Via1 and Via2
 constexpr Coord stack_height = rules::Mn_d / (2 * stack_half_width);  // Mn.d
 constexpr Coord ki_piece_length = 750;                            // Mn.d on its own
+constexpr Coord top_pad_length = rules::Mn_d / rules::Mn_a;        // Mn.d at Mn.a wide
 constexpr Coord cap_overlap = 10;                                 // band poly into the gate end caps
 static_assert(square_pad * square_pad >= rules::M1_d);
 static_assert(2 * via_side * narrow_pad_length >= rules::M1_d);
 static_assert(4 * lone_pad_half_width * lone_pad_half_height >= rules::M1_d);
 static_assert(stack_half_width >= via_metal2_end && stack_half_width >= rules::Vn_a / 2 + rules::Vn_c1);
 static_assert(ki_piece_length * rules::Mn_a >= rules::Mn_d);
+static_assert(top_pad_length * rules::Mn_a >= rules::Mn_d);
 
 // PLACEMENT
+// The M pad of a mux reaches down beside the Via1 pad of the pin stack next to it.
+constexpr Coord stack_space = via_side + rules::M1_b + via_side - rules::Cnt_a / 2 - rules::Gat_a / 2;
 constexpr Coord side_activ = 120;           // Act.b / 2 or more from the side
 constexpr Coord fs_gap = 230;               // least gap between the fs strips, over Act.b
 constexpr Coord keeper_contact_y = 2890;    // Cnt.e under the narrow keeper Activ, above the band
-constexpr Coord jog_bottom = 1400;          // Gat.b over the poly contacts at level 1
+constexpr Coord jog_bottom = track_m + poly_pad / 2 + rules::Gat_b;  // over the M contacts
 constexpr Coord jog_top = jog_bottom + rules::Gat_a;
+constexpr Coord mux_m_contact = jog_top + rules::Gat_b + poly_pad / 2;  // pMOS gate M over the jog
+static_assert(track_mb - poly_pad / 2 <= jog_bottom, "the MB contact reaches the jog");
 constexpr Coord nmos_poly_top = nmos_activ_bottom + nmos_width + rules::Gat_c;
 constexpr Coord pmos_poly_bottom = pmos_activ_top - pmos_width - rules::Gat_c;
 
@@ -140,16 +146,16 @@ struct Draw {
   // pMOS of m_column to the nMOS of mb_column.
   void mux(Coord m_column, Coord mb_column) const {
     gate_up(m_column, track_m);
-    tap_narrow(m_column, track_m, true);
+    tap_narrow(m_column, track_m, false);
     poly(m_column, jog_bottom, pmos_poly_bottom + cap_overlap);
     box(cell, layers::GatPoly, std::min(m_column, mb_column) - gate_half, jog_bottom,
         std::max(m_column, mb_column) + gate_half, jog_top);
     poly(mb_column, nmos_poly_top - cap_overlap, jog_top);
     tap_narrow(m_column, track_mb, true);
 
-    gate_down(mb_column, track_mb);
-    poly_contact(cell, mb_column, track_mb);
-    box(cell, layers::Metal1, mb_column - via_side, track_m - via_end, mb_column + via_side, track_mb + via_end);
+    gate_down(mb_column, mux_m_contact);
+    poly_contact(cell, mb_column, mux_m_contact);
+    box(cell, layers::Metal1, mb_column - via_side, track_m - via_end, mb_column + via_side, mux_m_contact + contact_end);
     via1(cell, mb_column, track_m);
   }
 };
@@ -190,22 +196,27 @@ std::unique_ptr<Cell> build_elv_bkfa(bool dump) {
                          {contact("KO_n"), gate("MNIC", nmos_width, strap_space), contact("VSS_a"),
                           gate("MNFC1", nmos_width), contact("fc_a"), gate("MNFC2", nmos_width), contact("VSS_b")}}));
 
-  // The first carry gate's tap at level 5 keeps Gat.b from the carry keepers' poly square.
+  // The SI gate taps below the carry keepers' poly square. The CI gate after it taps level 5, so it keeps
+  // Gat.b from that square and M1.b from the keeper's Via1 pad.
   std::vector<Element> carry_strip = {
-      contact("fc_b"), gate("MNC2", nmos_width), gate("MNC1", nmos_width, uncontacted_space),
+      contact("fc_b"), gate("MNC1", nmos_width), gate("MNC2", nmos_width, uncontacted_space),
       contact("xc_n", strap_space), gate("MNC3", nmos_width, strap_space), contact("nc2_a"), gate("MNC4", nmos_width),
       contact("fc_c"), gate("MNC5", nmos_width), contact("nc2_b")};
-  Coord first_carry_gate = carry_keepers.right + rules::Gat_b + poly_pad / 2;
-  keep(draw_chain(cell, {Row::nmos, first_carry_gate - place_chain({Row::nmos, 0, carry_strip}).x.at("MNC2"),
-                         carry_strip}));
+  const Placed carry_placed = place_chain({Row::nmos, 0, carry_strip});
+  Coord carry_left = std::max(
+      {carry_keepers.right + rules::Gat_b + poly_pad / 2 - carry_placed.x.at("MNC2"),
+       carry_keepers.contact + via_side + rules::M1_b + wire_half - carry_placed.x.at("MNC2"),
+       x.at("xc_p") + 2 * wire_half + rules::M1_b - carry_placed.x.at("MNC1"),
+       x.at("VSS_b") + 2 * contact_activ_half + rules::Act_b - carry_placed.x.at("fc_b"),
+       x.at("VSS_b") + contact_end + rules::M1_b + lone_pad_half_width - carry_placed.x.at("fc_b")});
+  Coord right = keep(draw_chain(cell, {Row::nmos, carry_left, carry_strip}));
 
-  // A's Metal1 keeps M1.b from the nc2 strap, and the fs Metal2 keeps Mn.b from A's stack.
-  Coord a_pin = x.at("nc2_b") + wire_half + rules::M1_b + via_side;
-  Coord right = keep(draw_chain(
-      cell, {Row::nmos, a_pin + stack_half_width + rules::Mn_b + via_metal2_end - contact_activ_half,
+  // In the series stack CI comes first, so the CI lane ends before the SI riser at MNS1.
+  right = keep(draw_chain(
+      cell, {Row::nmos, right + rules::Act_b,
              {contact("fs_a"), gate("MNS7", nmos_width), contact("ns3_a"), gate("MNS6", nmos_width), contact("fs_b"),
               gate("MNS5", nmos_width), contact("ns3_b"), gate("MNS4", nmos_width), contact("xs_n"),
-              gate("MNS1", nmos_width), gate("MNS2", nmos_width, uncontacted_space),
+              gate("MNS2", nmos_width), gate("MNS1", nmos_width, uncontacted_space),
               gate("MNS3", nmos_width, uncontacted_space), contact("fs_c")}}));
 
   // The sum strip hangs from sum_n, so the foot and inverter chain moves right until the xs strap
@@ -215,30 +226,36 @@ std::unique_ptr<Cell> build_elv_bkfa(bool dump) {
       contact("VDD_c"), gate("MPS1", pmos_width), contact("xs_p", strap_space),
       gate("MPKS2", keeper_width, 0, keeper_length), gate("MPKS1", keeper_width), contact("VDD_d"),
       gate("MPIS", inverter_width), contact("sum_p", strap_space), gate("MPMS1", pmos_width, strap_space),
-      contact("SO_p", strap_space), gate("MPMS2", pmos_width, strap_space), contact("SI_p", strap_space)};
+      contact("SO_p", stack_space), gate("MPMS2", pmos_width, strap_space), contact("SI_p", strap_space)};
   std::vector<Element> foot_strip = {
       contact("fs_d"), gate("MNFS", nmos_width), contact("VSS_c"), gate("MNIS", nmos_width),
-      contact("sum_n", strap_space), gate("MNMS1", nmos_width, strap_space), contact("SO_n", strap_space),
+      contact("sum_n", strap_space), gate("MNMS1", nmos_width, strap_space), contact("SO_n", stack_space),
       gate("MNMS2", nmos_width, strap_space), contact("SI_n", strap_space)};
   const Placed sum_placed = place_chain({Row::pmos, 0, sum_strip});
   Coord sum_offset = sum_placed.x.at("sum_p");
   Coord strap_to_sum = sum_offset - sum_placed.x.at("xs_p");
   Coord sum_in_foot = place_chain({Row::nmos, 0, foot_strip}).x.at("sum_n");
   Coord first_strap = x.at("MNS3") + wire_half + rules::M1_b + wire_half;
-  Coord foot_left = std::max(right + fs_gap, first_strap + strap_to_sum - sum_in_foot);
+  // VDD_c keeps M1.b from the SI riser's Via1 pad at MNS1.
+  Coord first_vdd = x.at("MNS1") + via_side + rules::M1_b + contact_end;
+  Coord vdd_to_sum = sum_offset - sum_placed.x.at("VDD_c");
+  Coord foot_left = std::max(
+      {right + fs_gap, first_strap + strap_to_sum - sum_in_foot, first_vdd + vdd_to_sum - sum_in_foot});
   right = keep(draw_chain(cell, {Row::nmos, foot_left, foot_strip}));
   Coord mux_left = right + rules::Act_b;
   right = keep(draw_chain(cell, {Row::nmos, mux_left,
                                  {contact("CI_n"), gate("MNMC2", nmos_width, strap_space), contact("CO_n", strap_space),
-                                  gate("MNMC1", nmos_width, strap_space), contact("KI_n", strap_space)}}));
+                                  gate("MNMC1", nmos_width, stack_space), contact("KI_n", strap_space)}}));
   Coord width = round_up(right + rules::Act_b / 2, site_width);
 
   // PMOS ROW, RIGHT
   keep(draw_chain(cell, {Row::pmos, x.at("sum_n") - sum_offset, sum_strip}));
   keep(draw_chain(cell, {Row::pmos, mux_left,
                          {contact("CI_p"), gate("MPMC2", pmos_width, strap_space), contact("CO_p", strap_space),
-                          gate("MPMC1", pmos_width, strap_space), contact("KI_p", strap_space)}}));
+                          gate("MPMC1", pmos_width, stack_space), contact("KI_p", strap_space)}}));
+  // The sum keepers' contact sits over MPKS2, so its riser keeps M1.b from the SE tap on MNFS.
   KeeperPair sum_keepers = keeper_pair("MPKS2", "MPKS1");
+  sum_keepers.contact = x.at("MPKS2");
   Coord keeper_ko = carry_keepers.contact, keeper_sum = sum_keepers.contact;
 
   if (dump)
@@ -309,25 +326,35 @@ std::unique_ptr<Cell> build_elv_bkfa(bool dump) {
   draw.stack_n(x.at("SI_n"));
   draw.pin3(x.at("SI_n"), "SI");
 
-  // A: lane at level 2 and a pin between the carry and sum blocks
+  // A: lane at level 2, and the pin over MNC3, whose poly runs on up to the carry track where no pMOS is
   for (const char* device : {"MNC3", "MNS7", "MNS3"}) {
     draw.gate_up(x.at(device), level(2));
     draw.lane_contact(x.at(device), level(2));
   }
   draw.lane(x.at("MNC3"), x.at("MNS3"), level(2));
-  box(cell, layers::Metal1, a_pin - via_side, track_n - via_end, a_pin + via_side, level(2));
-  via1(cell, a_pin, track_n);
-  draw.stack_n(a_pin);
+  Coord a_pin = x.at("MNC3");
+  draw.gate_up(a_pin, track_p);
+  draw.tap(a_pin, track_p);
+  box(cell, layers::Metal2, a_pin - top_pad_length / 2, track_p - track_half, a_pin + top_pad_length / 2,
+      track_p + track_half);
+  via2(cell, a_pin, track_p);
   draw.pin3(a_pin, "A");
 
-  // CI: every gate taps the Metal2 at level 5
+  // CI: lane at level 5, then over the VDD rail on Metal2 from the riser at MNS2 down to CI_p, so no
+  // Metal2 but the four row tracks lies between CE and SE and their neighbours
   for (const char* device : {"MNC2", "MNC5", "MNS6", "MNS2"}) {
     draw.gate_up(x.at(device), level(5));
-    draw.tap(x.at(device), level(5));
+    draw.lane_contact(x.at(device), level(5));
   }
-  box(cell, layers::Metal2, x.at("MNC2") - via_metal2_end, level(5) - track_half, x.at("CI_n") + stack_half_width,
-      level(5) + track_half);
-  via2(cell, x.at("CI_n"), level(5));
+  Coord ci_rise = x.at("MNS2"), ci_drop = x.at("CI_p");
+  draw.lane(x.at("MNC2"), ci_rise, level(5));
+  box(cell, layers::Metal1, ci_rise - wire_half, level(5), ci_rise + wire_half, track_p);
+  draw.via_pad(ci_rise, track_p);
+  via1(cell, ci_rise, track_p);
+  for (Coord column : {ci_rise, ci_drop})
+    box(cell, layers::Metal2, column - track_half, track_p - via_metal2_end, column + track_half, track_top + track_half);
+  metal2(cell, ci_rise, track_top, ci_drop, track_top);
+  draw.via_p(ci_drop, true);
   draw.strap_full(x.at("CI_n"));
   draw.via_n(x.at("CI_n"), true);
   draw.stack_n(x.at("CI_n"));
@@ -340,15 +367,18 @@ std::unique_ptr<Cell> build_elv_bkfa(bool dump) {
   draw.strap_down(x.at("xs_p"), level(1));
 
   // SE in the sum block, one tap for each row
+  // MNFS contacts its poly at level 4, below the sum keepers' poly, and reaches SE in Metal1.
   draw.gate_up(x.at("MNFS"), level(4));
-  draw.tap(x.at("MNFS"), track_se);
-  draw.gate_down(x.at("MPS1"), level(4));
+  draw.lane_contact(x.at("MNFS"), level(4));
+  box(cell, layers::Metal1, x.at("MNFS") - via_side, level(4) - contact_end, x.at("MNFS") + via_side, track_se + via_end);
+  via1(cell, x.at("MNFS"), track_se);
+  draw.gate_down(x.at("MPS1"), track_se);
   draw.tap_narrow(x.at("MPS1"), track_se, false);
 
   // sum: strap, keepers and the mux input
   draw.strap_full(x.at("sum_n"));
-  box(cell, layers::Metal1, keeper_sum - wire_half, level(5), keeper_sum + wire_half, keeper_contact_y);
-  draw.lane(keeper_sum, x.at("sum_n"), level(5));
+  box(cell, layers::Metal1, keeper_sum - wire_half, level(3), keeper_sum + wire_half, keeper_contact_y);
+  draw.lane(keeper_sum, x.at("sum_n"), level(3));
 
   // SO MUX, SO = M ? sum : SI
   draw.mux(x.at("MNMS1"), x.at("MNMS2"));

@@ -41,27 +41,34 @@ constexpr Coord nmos_contact_y = nmos_activ_bottom + contact_activ_half;
 constexpr Coord pmos_contact_y = pmos_activ_top - contact_activ_half;
 
 // METAL2 TRACKS
-// CE, SE, M, MB and the carry are fixed for every slice.
+// CE, SE, M, MB and the carry are fixed for every slice. M and MB sit at the lowest two levels. CE and SE
+// split what is left up to the carry track in three equal gaps, because every eval-line edge charges
+// the coupling to both neighbours.
 constexpr Coord level_pitch = rules::Mn_a + rules::Mn_b;
 constexpr Coord level1 = 1065;
 constexpr Coord level(int index) { return level1 + (index - 1) * level_pitch; }
 constexpr Coord track_n = nmos_contact_y;
 constexpr Coord track_p = pmos_contact_y;
 constexpr Coord track_m = level(1);
-constexpr Coord track_ce = level(2);
-constexpr Coord track_mb = level(3);
-constexpr Coord track_se = level(4);
+constexpr Coord track_mb = track_m + rules::Cnt_a + 2 * rules::Cnt_d + rules::Gat_b;  // both poly contacts on one mux gate
+constexpr Coord eval_gap = (track_p - track_mb) / 3 / rules::grid * rules::grid;
+constexpr Coord track_ce = track_mb + eval_gap + rules::grid;
+constexpr Coord track_se = track_ce + eval_gap;
 constexpr Coord track_carry = track_p;
+// Over the VDD rail, Mn.b/2 from the edge, so a mirrored row's copy keeps Mn.b.
+constexpr Coord track_top = (cell_height - rules::Mn_b / 2 - rules::Mn_a / 2) / (2 * rules::grid) * (2 * rules::grid);
 constexpr Coord metal2_edge_clearance = rules::Mn_b / 2;
+static_assert(track_top - track_p >= rules::Mn_a + rules::Mn_b);
+static_assert(track_se - track_ce >= rules::Mn_a + rules::Mn_b && track_p - track_se >= rules::Mn_a + rules::Mn_b);
 
 // METAL3 VECTOR TRACKS
 // Pin centres within the bit pitch. SO lies beside SI and CO beside CI for the tiler's jogs.
-constexpr Coord bit_pitch = 33 * site_width;
-constexpr Coord metal3_a = 6180;
-constexpr Coord metal3_so = 12830;
-constexpr Coord metal3_si = 13560;
-constexpr Coord metal3_ci = 14070;
-constexpr Coord metal3_co = 14800;
+constexpr Coord bit_pitch = 32 * site_width;
+constexpr Coord metal3_a = 4060;
+constexpr Coord metal3_so = 12230;
+constexpr Coord metal3_si = 12960;
+constexpr Coord metal3_ci = 13470;
+constexpr Coord metal3_co = 14200;
 constexpr Coord metal3_pin_width = rules::Mn_a;
 constexpr Coord metal3_pin_inset = 420;  // from the top and bottom edges
 

@@ -5,8 +5,8 @@
 * CARRY BLOCK, maj(SI, CI, A), evaluates on CE or SE
 MPC1 pc CE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 MPC2 xc SE pc VDD sg13_lv_pmos w=0.30u l=0.13u
-MNC1 xc SI nc1 VSS sg13_lv_nmos w=0.30u l=0.13u
-MNC2 nc1 CI fc VSS sg13_lv_nmos w=0.30u l=0.13u
+MNC1 nc1 SI fc VSS sg13_lv_nmos w=0.30u l=0.13u
+MNC2 xc CI nc1 VSS sg13_lv_nmos w=0.30u l=0.13u
 MNC3 xc A nc2 VSS sg13_lv_nmos w=0.30u l=0.13u
 MNC4 nc2 SI fc VSS sg13_lv_nmos w=0.30u l=0.13u
 MNC5 nc2 CI fc VSS sg13_lv_nmos w=0.30u l=0.13u
@@ -19,8 +19,8 @@ MNIC KO xc VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 
 * SUM BLOCK, SI.CI.A + xc.(SI + CI + A), evaluates on SE
 MPS1 xs SE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-MNS1 xs SI ns1 VSS sg13_lv_nmos w=0.30u l=0.13u
-MNS2 ns1 CI ns2 VSS sg13_lv_nmos w=0.30u l=0.13u
+MNS2 xs CI ns1 VSS sg13_lv_nmos w=0.30u l=0.13u
+MNS1 ns1 SI ns2 VSS sg13_lv_nmos w=0.30u l=0.13u
 MNS3 ns2 A fs VSS sg13_lv_nmos w=0.30u l=0.13u
 MNS4 xs xc ns3 VSS sg13_lv_nmos w=0.30u l=0.13u
 MNS5 ns3 SI fs VSS sg13_lv_nmos w=0.30u l=0.13u
