@@ -52,7 +52,7 @@ constexpr Coord track_p = pmos_contact_y;
 constexpr Coord track_m = level(1);
 constexpr Coord track_mb = track_m + rules::Cnt_a + 2 * rules::Cnt_d + rules::Gat_b;  // both poly contacts on one mux gate
 constexpr Coord eval_gap = (track_p - track_mb) / 3 / rules::grid * rules::grid;
-constexpr Coord track_ce = track_mb + eval_gap + rules::grid;
+constexpr Coord track_ce = track_mb + eval_gap;
 constexpr Coord track_se = track_ce + eval_gap;
 constexpr Coord track_carry = track_p;
 // Over the VDD rail, Mn.b/2 from the edge, so a mirrored row's copy keeps Mn.b.

@@ -8,12 +8,13 @@ values.
 
 ## Outline, rails and wells
 
-The bit pitch is 33 sites (15.84). A single nMOS row and a single pMOS row with shared diffusion hold the 34
-devices of elv_bkfa, and the straps and taps between the rows set the width. The first layout needed 32 sites:
-the row-cell estimate of 22 to 28 sites assumed gate pitches that the routing between the rows does not allow.
-The 33rd site came with the 0.45 um inner keepers (doc/bkfa_hand_calc.md). Each longer keeper gate widens its
-strip, and the carry and sum blocks below have to move right with it to keep their taps clear of the keeper
-poly and of the xs strap.
+The bit pitch is 32 sites (15.36). A single nMOS row and a single pMOS row with shared diffusion hold the 34
+devices of elv_bkfa. The nMOS row is full from the carry block to the end of the sum block, and the pMOS row is full
+over the KO inverter, the carry precharge and keepers at the left and over the sum precharge, keepers and inverter
+further right. Each row leaves the other's crowded stretch half empty, so the width is set by whichever row is
+fuller at each x and not by the device count. The second layout took one site off the first (33) by moving the A
+pin out of the nMOS row and by starting the carry block under the carry keepers. The aim of 24 sites is not met
+(see "Towards 24 sites" below).
 
 | Item | Layer | Box |
 |---|---|---|
@@ -55,15 +56,22 @@ left neighbour. Every other piece of Metal2 keeps 0.105 from the left and right 
 | Track | y | Use in elv_bkfa |
 |---|---|---|
 | over the nMOS contacts | 0.63 | internal: fc, fs, Via2 stacks of the Metal3 pins |
-| level 1 | 1.065 | M, pin over the full width |
-| level 2 | 1.475 | CE, pin over the full width |
-| level 3 | 1.885 | MB, pin over the full width |
-| level 4 | 2.295 | SE, pin over the full width |
-| level 5 | 2.705 | internal: CI from its pin to the carry and sum gates |
-| carry, over the pMOS contacts | 3.15 | KO from x = 0, KI to x = W, SI in between |
+| M | 1.065 | pin over the full width |
+| MB | 1.545 | pin over the full width |
+| CE | 2.08 | pin over the full width |
+| SE | 2.615 | pin over the full width |
+| carry, over the pMOS contacts | 3.15 | KO from x = 0, KI to x = W, A's pin pad, SI in between |
+| over the VDD rail | 3.57 | internal: CI from its riser in the sum block to the CI pin |
 
-The tracks are 0.20 wide. Poly contacts in the band sit on the same five levels, so a gate reaches its track
-through one stacked contact and Via1.
+The tracks are 0.20 wide. M and MB are one poly contact plus Gat.b apart, the least at which a mux gate can take
+both. CE and SE split the rest of the band up to the carry track into three equal gaps of 0.335, because every
+eval-line edge charges the coupling to both neighbours. A Metal2 wire on the old level 5 between them would have
+added a third neighbour at 0.21, so CI runs over the VDD rail instead. That track is 0.105 (half of M2.b) from the
+cell edge, so the mirrored row's copy keeps M2.b, and Metal2 reaches it from the carry track only where nothing
+else lies on the carry track.
+
+Gates reach M, MB, CE and SE through a poly contact and Via1 at the track. The other nets of the slice use Metal1
+lanes in the band at five levels, 1.065, 1.475, 1.885, 2.295 and 2.705 (levels 1 to 5).
 
 ## Metal3 pins
 
@@ -73,42 +81,43 @@ input of the next at the row boundary. Slices draw no other Metal3 and no Metal4
 
 | Pin | x (centre) | Direction |
 |---|---|---|
-| A | 6.18 | input |
-| SO | 12.83 | output |
-| SI | 13.56 | input |
-| CI | 14.07 | input |
-| CO | 14.80 | output |
+| A | 4.06 | input |
+| SO | 12.23 | output |
+| SI | 12.96 | input |
+| CI | 13.47 | input |
+| CO | 14.20 | output |
 
 ## Floorplan of elv_bkfa
 
 The carry block sits at the left with the KO inverter at the edge, the sum block in the middle and the two bypass
 muxes at the right, next to the pins they drive and the KI piece they read. The M and MB gates of each mux cross
-over in poly, so each mux needs only the M and MB tracks.
+over in poly: the nMOS gate on one column takes M at its track, the pMOS gate above it takes MB from the next track
+up, and a poly jog between the two contacts carries MB to the nMOS gate of the other column.
 
 ```
- y     0        3.4                 6.2                 9.5         12.1       13.9     15.84
+ y     0        2.6                 5.8                 9.0         11.5       13.0     15.36
 4.00   +=============================== VDD rail over the ntap ===============================+
-3.30   | pMOS: KO inv, |                                 | xs foot, sum    | SO mux  | CO mux |
-       | CE/SE precharge,   (no pMOS)                    | keepers, sum    | pMOS    | pMOS   |
-3.00   | carry keepers |                                 | inverter        |         |        |
-3.15   |<== KO ====>|            SI (carry track) <===================================|<= KI =|
-2.705  |            |  CI (level 5) --------------------------------------------------+       |
-2.295  |<=================================== SE ============================================>|
-1.885  |<=================================== MB ============================================>|
-1.475  |<=================================== CE ============================================>|
+3.57   |                                         CI <=================================+       |
+3.30   | pMOS: KO inv, |                         | xs foot, sum    | SO mux  | CO mux |
+       | CE/SE precharge,   (no pMOS)            | keepers, sum    | pMOS    | pMOS   |
+3.00   | carry keepers |       A pad             | inverter        |         |        |
+3.15   |<== KO ==>|             [A]          SI (carry track) <=============|<= KI =|
+2.615  |<=================================== SE ============================================>|
+2.08   |<=================================== CE ============================================>|
+1.545  |<=================================== MB ============================================>|
 1.065  |<=================================== M  ============================================>|
-0.78   | nMOS: KO inv, | carry block    | A | sum block      | SE foot, sum | SO mux  | CO mux |
-0.48   | CE/SE foot    | (maj)          |pin| (SI CI A, xc)  | inverter     |         |        |
-0.63   |    fc ===================== fc      fs ======================= fs                    |
+0.78   | nMOS: KO inv, | carry block  | sum block              | SE foot, sum | SO mux  | CO mux |
+0.48   | CE/SE foot    | (maj)        | (SI CI A, xc)          | inverter     |         |        |
+0.63   |    fc ================= fc      fs ======================= fs                        |
 0.00   +=============================== VSS rail over the ptap ===============================+
-                                        A                               SO  SI  CI  CO   (Metal3 pins)
+                     A                                              SO  SI  CI  CO   (Metal3 pins)
 ```
 
 The nMOS strips are, left to right (gate signal between the nodes, a dot for a node with no contact):
 
 - KO [xc] VSS [CE] fc [SE] VSS
-- fc [CI] . [SI] xc [A] nc2 [SI] fc [CI] nc2
-- fs [A] ns3 [CI] fs [SI] ns3 [xc] xs [SI] . [CI] . [A] fs
+- fc [SI] . [CI] xc [A] nc2 [SI] fc [CI] nc2
+- fs [A] ns3 [CI] fs [SI] ns3 [xc] xs [CI] . [SI] . [A] fs
 - fs [SE] VSS [xs] sum [M] SO [MB] SI
 - CI [MB] CO [M] KI
 
@@ -118,6 +127,31 @@ The pMOS strips are:
 - VDD [SE] xs [sum] . [sum] VDD [xs] sum [MB] SO [M] SI
 - CI [M] CO [MB] KI
 
-The two fs contacts on either side of the 0.475 Activ gap are joined in Metal1. The sum strip of the pMOS row hangs
-from the sum contact, and the gap is what moves it far enough right that the xs strap coming down from it keeps M1.b
-from the A lane contact on MNS3. The generator derives the gap from that rule.
+The band holds the Metal1 lanes. Level 1 carries xc from the KO inverter's gate to the carry block, nc2, ns3 and
+xs. Level 2 carries A, level 3 carries xc on to the sum block's MNS4 and, right of it, the sum node from its
+keepers to its strap, level 4 carries SI and level 5 carries CI. Each lane runs only between its own gates. Every
+net that joins the nMOS row to the pMOS row (KO, xc, xs, sum and the mux nodes) is a Metal1 wall across the band,
+so SI and CI leave their gates on Metal2. SI rises at MNS1 to the carry track and runs right to its pin. CI rises at
+MNS2 to the track over the VDD rail. A rises on MNC3's poly to a contact at the carry track, where its pin sits.
+
+The series pairs are ordered for these risers. In the carry block SI comes before CI, so the SI gate can sit under
+the carry keepers' poly square, which only the CI contact at level 5 has to clear. In the sum block CI comes before
+SI, so the CI lane ends before the SI riser crosses level 5.
+
+The two fs contacts on either side of the Activ gap are joined in Metal1. The sum strip of the pMOS row hangs from
+the sum contact. The generator moves it right until the xs strap coming down from it keeps M1.b from the A lane
+contact on MNS3, and until VDD_c keeps M1.b from the SI riser's Via1 pad. The gap in the nMOS row follows from
+that.
+
+## Towards 24 sites
+
+The count of devices does not set the width. Over the carry and sum blocks the nMOS row is dense while the pMOS row
+is empty, and at the two ends the pMOS row is dense over a sparse nMOS row. Three changes would each take a site or
+more, and each is a new floorplan rather than a change of this one.
+
+- Two nMOS rows with shared gate columns (the sum block below, the carry block above, aligned on the SI, CI and A
+  gates). It needs the contacts of the lower row to reach Metal2 without a Metal1 strap through the upper row.
+- The sum keepers, the sum precharge and the inverter in the pMOS row over the sum block. That needs xs to reach
+  them without a Metal1 wall across the SI, CI and A lanes.
+- A single keeper device of 0.15/0.58 in place of each series pair, which saves one gate space in each keeper but
+  needs the keeper study again.
