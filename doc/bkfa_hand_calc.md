@@ -6,7 +6,7 @@ the weakest n-stack that discharges the node. We size it on the DC fight at the 
 point, with the keeper fully on (gate at VSS) and the node held at the trip voltage. The ratio of the
 stack current to the keeper current there is the margin.
 
-The figures below were made on the layout of commit 134eab9 by `make study`. It extracts the slice
+The figures below were made on the layout of commit bcf17a0 by `make study`. It extracts the slice
 with `signoff extract`, runs study/keeper.py and study/hold.py on the netlist, and runs the bkfa bench at tt and ss
 through `signoff sim` for study/precharge.py, which reads the bench's waveform. The bkfa bench of
 `signoff run signoff/elvimo.toml` on the same commit gave the same precharge times.
@@ -18,7 +18,8 @@ SI = CI = A = 1, which is its weakest path. The carry node xc discharges through
 MNC1 to MNC5 and the CE foot MNFC1, since CE rises before SE). The first layout drew both keepers
 0.15/0.13 + 0.15/0.13. At sf_cold (mos_sf, 1.08 V, -40 C) the sum stack then carried 0.90 times the
 keeper current and the sum never rose. We drew the inner keeper device (MPKS2, MPKC2) 0.45 um long,
-which the pitch could take with one more site (33 sites).
+which the first layout could take with one more site (33 sites). The second layout holds the same
+keepers in 32 sites (doc/template.md).
 
 ### Simulated
 
@@ -60,7 +61,7 @@ length, 0.15/0.58, with its gate at VSS and 0.50 V across it: 8.62 uA.
 The hand figures are 15 to 21% above the simulated ones, because the linear-resistor model ignores
 the lifted sources of the middle devices. The keeper agrees within 1%. Either way both stacks carry
 at least twice the keeper current at the worst corner, and the bkfa bench passes at all three
-corners (SO settles 633 ps after SE at sf_cold, where it stalled before).
+corners (SO settles 660 ps after SE at sf_cold, where it stalled before).
 
 ### Hold and charge sharing
 
@@ -73,9 +74,9 @@ reached, as a share of VDD.
 
 | Corner | Hold, least (% of VDD) | Sharing, least (% of VDD) | Inverter trip (% of VDD) |
 |---|---|---|---|
-| tt | 98.4 (xc, A = 1) | 83.3 (xs, inputs low) | 50.3 |
-| ss | 98.6 (xc, A = 1) | 84.0 (xs, inputs low) | 50.6 |
-| sf_cold | 98.7 (xc, A = 1) | 87.0 (xs, inputs low) | 53.6 |
+| tt | 98.3 (xc, A = 1) | 83.8 (xs, inputs low) | 50.3 |
+| ss | 98.5 (xc, A = 1) | 84.5 (xs, inputs low) | 50.6 |
+| sf_cold | 98.7 (xc, SI = 1) | 87.3 (xs, inputs low) | 53.6 |
 
 The lowest hold level is a coupling dip at the eval edges, not a droop, and the worst sharing case
 stays far above the trip point. The storage row of the mul4 bench will measure the held products of
@@ -113,7 +114,7 @@ of those defaults.
 | nMOS drain | 0.91 | 0.94 |
 | pMOS drain | 0.74 | 0.78 |
 
-On xc sit the drains of MPC2 (0.30), MPKC2 (0.15), MNC1 and MNC3 (0.30 each) and the gates of MPIC
+On xc sit the drains of MPC2 (0.30), MPKC2 (0.15), MNC2 and MNC3 (0.30 each) and the gates of MPIC
 (0.45), MNIC and MNS4 (0.30 each). The gate-drain overlaps of MPIC and MNIC count twice, because KO
 falls while xc rises. The internal nodes hold ten nMOS source and drain regions of 0.30 um and the
 channels of the four on devices. Wiring is the total capacitance of each net in the extracted
@@ -121,11 +122,11 @@ netlist, couplings included.
 
 | Node | Devices at ss (fF) | Wiring (fF) | Total at ss (fF) |
 |---|---|---|---|
-| xc | 2.76 | 3.33 | 6.09 |
+| xc | 2.76 | 3.14 | 5.90 |
 | pc | 0.47 | 0.01 | 0.48 |
-| nc1, fc, nc2 | 3.16 | 2.32 | 5.48 |
+| nc1, fc, nc2 | 3.16 | 2.12 | 5.28 |
 
-The wiring more than doubles xc.
+The wiring more than doubles xc. The tt column takes the same wiring with the device figures at tt.
 
 ### Current
 
@@ -157,10 +158,10 @@ close to the trip point.
 
 | Corner | Q to trip (fC) | I (uA) | Q above trip (fC) | I (uA) | t estimated (ps) | t simulated (ps) | Simulated / estimated |
 |---|---|---|---|---|---|---|---|
-| ss | 6.79 | 16.0 | 2.77 | 14.4 | 617 | 616 | 1.00 |
-| tt | 7.84 | 29.0 | 3.18 | 26.0 | 392 | 389 | 0.99 |
+| ss | 6.58 | 16.0 | 2.69 | 14.4 | 598 | 597 | 1.00 |
+| tt | 7.59 | 29.0 | 3.09 | 26.0 | 380 | 378 | 0.99 |
 
-Over every evaluation that discharges xc, in both orders of the eval lines, it precharges in 389 to
-412 ps at tt and 616 to 651 ps at ss. The weaker keeper adds 31 ps at ss and 24 ps at tt. With the
-first keeper the same vector took 585 and 365 ps (study/precharge.py on the bkfa bench's waveform of
-the layout of commit 0f3f5ea).
+Over every evaluation that discharges xc, in both orders of the eval lines, it precharges in 377 to
+401 ps at tt and 597 to 632 ps at ss. With the first keeper, on
+the layout of commit 0f3f5ea, the same vector took 585 ps at ss and 365 ps at tt (study/precharge.py on
+the bkfa bench's waveform), and on the 33-site layout of commit 134eab9 it took 616 and 389 ps.
