@@ -7,11 +7,20 @@ from waves import BenchError, read_waves
 DATA = "bypass.dat"
 LEVEL = 0.1         # share of VDD an output may sit off its final rail
 GUARD = 0.1e-9      # evaluation is judged this long before CE falls
-POINTS = (0, 1, 3, 7)  # bypassed slices passed, 0 being the adding slice's own outputs
+CHAINS = (1, 3, 7)  # bypassed slices in each chain of the deck
+POINTS = (0, *CHAINS)  # bypassed slices passed, 0 being the adding slice's own outputs
 OUTPUTS = ("so", "co")
 EDGES = ("rise", "fall")
+
+
+def net(point, output):
+    """Net of an output at a point, on the chain that ends there, or on the longest chain for point 0."""
+    chain = point or CHAINS[-1]
+    return f"ch{chain}_{output}{point}"
+
+
 COLUMNS = {"vdd": "v(vdd)", "ce": "v(ce)", "se": "v(se)",
-           **{f"{output}{point}": f"v({output}{point})" for point in POINTS for output in OUTPUTS}}
+           **{net(point, output): f"v({net(point, output)})" for point in POINTS for output in OUTPUTS}}
 
 
 def read(folder):
@@ -67,20 +76,22 @@ def settles(waves):
         start, stop = schedule.windows[edge]
         for point in POINTS:
             for output in OUTPUTS:
-                found[point, output, edge] = settle(waves, f"{output}{point}", start, stop, edge == "rise")
+                found[point, output, edge] = settle(waves, net(point, output), start, stop, edge == "rise")
     return found
 
 
 def figures(times):
-    """The later output at each point and edge, the later edge, and the increment per bypassed row."""
+    """The later output at each point and edge, the later edge, and each chain's increment per bypassed row."""
     result = {}
     for point in POINTS:
         for edge in EDGES:
             result[f"t_{edge}{point}"] = max(times[point, output, edge] for output in OUTPUTS)
         result[f"t_settle{point}"] = max(result[f"t_{edge}{point}"] for edge in EDGES)
-    rows = POINTS[-1] - POINTS[1]
-    for kind in (*EDGES, "settle"):
-        result[f"t_row_{kind}"] = (result[f"t_{kind}{POINTS[-1]}"] - result[f"t_{kind}{POINTS[1]}"]) / rows
+    for chain in CHAINS:
+        for edge in EDGES:
+            result[f"tb_{edge}{chain}"] = (result[f"t_{edge}{chain}"] - result[f"t_{edge}0"]) / chain
+        result[f"tb_row{chain}"] = (result[f"t_settle{chain}"] - result["t_settle0"]) / chain
+    result["tb_row"] = max(result[f"tb_row{chain}"] for chain in CHAINS)
     return result
 
 

@@ -21,6 +21,8 @@ TOLERANCE = 1.5            # measured over estimated chain delay, either way
 PINS = {"so": ("SI", "SO"), "co": ("CI", "CO")}  # input and output pin of each chain
 SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
+LONGEST = bypass_post.CHAINS[-1]
+
 StudyError = keeper.StudyError
 
 
@@ -133,25 +135,25 @@ def elmore(resistance, capacitance, wire, length):
 
 
 # MEASURED DELAY
-# The chain delay runs from the chain input's 50% crossing to the settling of the far output, the
-# output and edge that set the settling figure.
+# On the longest chain, the chain delay runs from the chain input's 50% crossing to the settling of the
+# far output, the output and edge that set the settling figure.
 
 def measured(trace):
     times = bypass_post.settles(trace)
-    far = bypass_post.POINTS[-1]
-    (output, edge), settle = max((((output, edge), times[far, output, edge])
+    (output, edge), settle = max((((output, edge), times[LONGEST, output, edge])
                                   for output in bypass_post.OUTPUTS for edge in bypass_post.EDGES),
                                  key=lambda item: item[1])
     start, stop = bypass_post.Schedule(trace).windows[edge]
-    launches = trace.crossings(f"{output}0", 0.5, edge == "rise", start, stop)
+    launch = bypass_post.net(0, output)
+    launches = trace.crossings(launch, 0.5, edge == "rise", start, stop)
     if not launches:
-        raise StudyError(f"{output.upper()}0 never crosses 50% of VDD after the CE {edge}")
+        raise StudyError(f"{launch.upper()} never crosses 50% of VDD after the CE {edge}")
     return output, edge, settle, launches[0] - start
 
 
 def compare(trace, resistance, capacitance, wire):
     output, edge, settle, launch = measured(trace)
-    tau = elmore(resistance, capacitance, wire, bypass_post.POINTS[-1])
+    tau = elmore(resistance, capacitance, wire, LONGEST)
     estimate = math.log(10) * tau
     return {"output": output, "edge": edge, "settle": settle, "launch": launch, "tau": tau,
             "chain": settle - launch, "estimate": estimate, "ratio": (settle - launch) / estimate}
@@ -164,7 +166,7 @@ def judge(found):
 
 
 def report(corner, resistance, capacitance, wire, found):
-    name = f"{corner} {found['output'].upper()}{bypass_post.POINTS[-1]} {found['edge']}"
+    name = f"{corner} {bypass_post.net(LONGEST, found['output']).upper()} {found['edge']}"
     print(f"{corner} gate_kohm = {resistance * 1e-3:.2f} c_in_fF = {capacitance['in'] * 1e15:.2f} "
           f"c_out_fF = {capacitance['out'] * 1e15:.2f} c_wire_fF = {wire * 1e15:.2f}")
     print(f"{name}: settle_ns = {found['settle'] * 1e9:.3f} launch_ns = {found['launch'] * 1e9:.3f} "

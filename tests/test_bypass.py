@@ -21,8 +21,9 @@ STEP = 0.02 * NS
 RAMP = 1.0 * NS         # an output's full swing
 EDGE = 0.05 * NS
 CE_RISE, SE_RISE, CE_FALL, SE_FALL, STOP = 1 * NS, 2 * NS, 26 * NS, 26.5 * NS, 51 * NS
-NAMES = ["time", "v(vdd)", "v(ce)", "v(se)"] + [f"v({output}{point})" for point in bypass_post.POINTS
-                                                for output in bypass_post.OUTPUTS]
+PORTS = "SI CI A KI CE SE M MB SO CO KO VDD VSS".split()
+NAMES = ["time", "v(vdd)", "v(ce)", "v(se)"] + [f"v({bypass_post.net(point, output)})"
+                                                for point in bypass_post.POINTS for output in bypass_post.OUTPUTS]
 
 # settling after the CE edge in ns, by point, output and edge
 SETTLE = {
@@ -66,7 +67,7 @@ def chain(settle=None, high=None, low=None):
         row = [t, VDD, line(t, CE_RISE, CE_FALL), line(t, SE_RISE, SE_FALL)]
         for point in bypass_post.POINTS:
             for name in bypass_post.OUTPUTS:
-                key = f"{name}{point}"
+                key = bypass_post.net(point, name)
                 row.append(output(t, settle[point, name, "rise"], settle[point, name, "fall"],
                                   high.get(key, 1.0), low.get(key, 0.0)))
         rows.append(row)
@@ -112,27 +113,32 @@ def refused(tmp_path, capsys, rows, message):
 
 # NORMAL OPERATION
 
-def test_ideal_chain(tmp_path, capsys):
+def test_ideal_chains(tmp_path, capsys):
     status, figures, _ = run(tmp_path, capsys, chain())
     assert status == 0
     for point in bypass_post.POINTS:
         for edge in bypass_post.EDGES:
             later = max(SETTLE[point, name, edge] for name in bypass_post.OUTPUTS)
             assert figures[f"t_{edge}{point}_ns"] == pytest.approx(later, abs=0.005)
+    assert figures["t_settle0_ns"] == pytest.approx(3.0, abs=0.005)
     assert figures["t_settle7_ns"] == pytest.approx(6.5, abs=0.005)
-    assert figures["t_row_rise_ns"] == pytest.approx((6.5 - 4.5) / 6, abs=0.002)
-    assert figures["t_row_fall_ns"] == pytest.approx((5.0 - 3.3) / 6, abs=0.002)
-    assert figures["t_row_settle_ns"] == pytest.approx((6.5 - 4.5) / 6, abs=0.002)
+    assert figures["tb_rise1_ns"] == pytest.approx(4.5 - 3.0, abs=0.005)
+    assert figures["tb_fall3_ns"] == pytest.approx((4.4 - 2.2) / 3, abs=0.005)
+    assert figures["tb_row1_ns"] == pytest.approx(4.5 - 3.0, abs=0.005)
+    assert figures["tb_row3_ns"] == pytest.approx((5.8 - 3.0) / 3, abs=0.005)
+    assert figures["tb_row7_ns"] == pytest.approx((6.5 - 3.0) / 7, abs=0.005)
+    assert figures["tb_row_ns"] == figures["tb_row1_ns"]
 
 
 # LATER OUTPUT AND LATER EDGE, IN BOTH ORDERS
 
+@pytest.mark.parametrize("point", bypass_post.POINTS)
 @pytest.mark.parametrize("edge", bypass_post.EDGES)
-@pytest.mark.parametrize("so, co", [(8.0, 7.0), (7.0, 8.0)])
-def test_later_output(tmp_path, capsys, edge, so, co):
-    status, figures, _ = run(tmp_path, capsys, chain({(3, "so", edge): so, (3, "co", edge): co}))
+@pytest.mark.parametrize("so, co", [(9.0, 8.0), (8.0, 9.0)])
+def test_later_output(tmp_path, capsys, point, edge, so, co):
+    status, figures, _ = run(tmp_path, capsys, chain({(point, "so", edge): so, (point, "co", edge): co}))
     assert status == 0
-    assert figures[f"t_{edge}3_ns"] == pytest.approx(8.0, abs=0.005)
+    assert figures[f"t_{edge}{point}_ns"] == pytest.approx(9.0, abs=0.005)
 
 
 @pytest.mark.parametrize("rise, fall, later", [(9.0, 8.0, 9.0), (8.0, 9.0, 9.0)])
@@ -144,9 +150,44 @@ def test_later_edge(tmp_path, capsys, rise, fall, later):
     assert figures["t_settle7_ns"] == pytest.approx(later, abs=0.005)
 
 
+# Each chain in turn is made the slowest per row, so the worst must follow it and every other chain must
+# keep its own figure.
+@pytest.mark.parametrize("slowest, settle", [(1, 5.0), (3, 9.0), (7, 16.0)])
+def test_slowest_chain_per_row(tmp_path, capsys, slowest, settle):
+    status, figures, _ = run(tmp_path, capsys, chain({(1, "so", "rise"): 4.0, (slowest, "so", "rise"): settle}))
+    assert status == 0
+    expected = {1: 4.0, 3: 5.8, 7: 6.5, slowest: settle}
+    for length in bypass_post.CHAINS:
+        assert figures[f"t_settle{length}_ns"] == pytest.approx(expected[length], abs=0.005)
+        assert figures[f"tb_row{length}_ns"] == pytest.approx((expected[length] - 3.0) / length, abs=0.005)
+    assert figures["tb_row_ns"] == figures[f"tb_row{slowest}_ns"]
+    assert all(figures["tb_row_ns"] > figures[f"tb_row{length}_ns"] for length in bypass_post.CHAINS
+               if length != slowest)
+
+
+# the adding slice's own outputs set every increment
+def test_adding_slice_sets_increments(tmp_path, capsys):
+    status, figures, _ = run(tmp_path, capsys, chain({(0, "so", "rise"): 4.0, (0, "co", "fall"): 3.0}))
+    assert status == 0
+    assert figures["t_settle0_ns"] == pytest.approx(4.0, abs=0.005)
+    assert figures["tb_rise7_ns"] == pytest.approx((6.5 - 4.0) / 7, abs=0.005)
+    assert figures["tb_fall7_ns"] == pytest.approx((5.0 - 3.0) / 7, abs=0.005)
+    assert figures["tb_row1_ns"] == pytest.approx(4.5 - 4.0, abs=0.005)
+
+
+# A chain that settles before the adding slice of the longest chain gives a negative increment, which
+# is printed as measured.
+def test_negative_increment(tmp_path, capsys):
+    early = {(1, "so", "rise"): 2.0, (1, "co", "rise"): 1.8, (1, "so", "fall"): 1.5, (1, "co", "fall"): 1.6}
+    status, figures, _ = run(tmp_path, capsys, chain(early))
+    assert status == 0
+    assert figures["tb_row1_ns"] == pytest.approx(2.0 - 3.0, abs=0.005)
+    assert figures["tb_row_ns"] == figures["tb_row3_ns"]
+
+
 # the output leaves the band once and comes back, so the later entry counts
 def test_last_entry_counts(tmp_path, capsys):
-    rows = override(chain(), "v(so7)", CE_RISE + 9 * NS, CE_RISE + 10 * NS, 0.85)
+    rows = override(chain(), "v(ch7_so7)", CE_RISE + 9 * NS, CE_RISE + 10 * NS, 0.85)
     status, figures, _ = run(tmp_path, capsys, rows)
     assert status == 0
     assert figures["t_rise7_ns"] == pytest.approx(10.0, abs=STEP / NS)
@@ -155,10 +196,13 @@ def test_last_entry_counts(tmp_path, capsys):
 # FINAL LEVEL JUST INSIDE AND JUST PAST 10% OF THE RAIL
 
 @pytest.mark.parametrize("level, name, share, figure, settled, message", [
-    ("high", "so7", 0.91, "t_rise7_ns", 6.5, None),
-    ("high", "so7", 0.89, None, None, "SO7 ends at 0.89 of VDD after the CE rise, not within 10% of VDD"),
-    ("low", "co7", 0.09, "t_fall7_ns", 5.0, None),
-    ("low", "co7", 0.11, None, None, "CO7 ends at 0.11 of VDD after the CE fall, not within 10% of VSS"),
+    ("high", "ch7_so7", 0.91, "t_rise7_ns", 6.5, None),
+    ("high", "ch7_so7", 0.89, None, None, "CH7_SO7 ends at 0.89 of VDD after the CE rise, not within 10% of VDD"),
+    ("low", "ch7_co7", 0.09, "t_fall7_ns", 5.0, None),
+    ("low", "ch7_co7", 0.11, None, None, "CH7_CO7 ends at 0.11 of VDD after the CE fall, not within 10% of VSS"),
+    ("high", "ch1_co1", 0.89, None, None, "CH1_CO1 ends at 0.89 of VDD after the CE rise"),
+    ("low", "ch3_so3", 0.11, None, None, "CH3_SO3 ends at 0.11 of VDD after the CE fall"),
+    ("high", "ch7_co0", 0.89, None, None, "CH7_CO0 ends at 0.89 of VDD after the CE rise"),
 ])
 def test_final_level(tmp_path, capsys, level, name, share, figure, settled, message):
     status, figures, captured = run(tmp_path, capsys, chain(**{level: {name: share}}))
@@ -171,16 +215,31 @@ def test_final_level(tmp_path, capsys, level, name, share, figure, settled, mess
         assert figures[figure] == pytest.approx(settled, abs=0.01)
 
 
+# Evaluation is judged up to GUARD before the CE fall. The synthetic output is at 90% when it settles
+# and climbs 10% of VDD per 0.1 ns, so a settling 0.05 ns past the guard leaves it at 85%.
+@pytest.mark.parametrize("before, passes", [(0.15, True), (0.05, False)])
+def test_settling_against_guard(tmp_path, capsys, before, passes):
+    late = (CE_FALL - CE_RISE) / NS - before
+    status, figures, captured = run(tmp_path, capsys, chain({(3, "co", "rise"): late}))
+    if passes:
+        assert status == 0
+        assert figures["t_rise3_ns"] == pytest.approx(late, abs=0.005)
+    else:
+        assert status == 1
+        assert "CH3_CO3 ends at 0.85 of VDD after the CE rise" in captured.err
+        assert captured.out == ""
+
+
 # EDGES THAT MUST BE THERE
 
 def test_output_high_before_evaluation(tmp_path, capsys):
-    rows = override(chain(), "v(co1)", 0.0, CE_RISE + 0.5 * NS, 1.0)
-    refused(tmp_path, capsys, rows, "CO1 already at 1.00 of VDD at the CE rise")
+    rows = override(chain(), "v(ch1_co1)", 0.0, CE_RISE + 0.5 * NS, 1.0)
+    refused(tmp_path, capsys, rows, "CH1_CO1 already at 1.00 of VDD at the CE rise")
 
 
 def test_output_low_before_precharge(tmp_path, capsys):
-    rows = override(chain(), "v(so3)", CE_FALL - 0.05 * NS, CE_FALL + 0.5 * NS, 0.0)
-    refused(tmp_path, capsys, rows, "SO3 already at 0.00 of VDD at the CE fall")
+    rows = override(chain(), "v(ch3_so3)", CE_FALL - 0.05 * NS, CE_FALL + 0.5 * NS, 0.0)
+    refused(tmp_path, capsys, rows, "CH3_SO3 already at 0.00 of VDD at the CE fall")
 
 
 def test_se_falling_first(tmp_path, capsys):
@@ -222,8 +281,8 @@ def test_no_run_folder(monkeypatch, capsys):
     ("bypass_empty.dat", "holds no waveform"),
     ("bypass_header_only.dat", "holds no waveform"),
     ("bypass_garbled.dat", "line 4 is not numeric"),
-    ("bypass_nan.dat", "line 3 has nan in v(so7)"),
-    ("bypass_missing_column.dat", "no column v(co7)"),
+    ("bypass_nan.dat", "line 3 has nan in v(ch7_so7)"),
+    ("bypass_missing_column.dat", "no column v(ch7_co7)"),
 ])
 def test_broken_file(tmp_path, capsys, case, message):
     shutil.copy(CASES / case, tmp_path / bypass_post.DATA)
@@ -236,8 +295,63 @@ def test_broken_file(tmp_path, capsys, case, message):
 @pytest.mark.parametrize("value", [math.nan, math.inf])
 def test_non_finite_output(tmp_path, capsys, value):
     rows = chain()
-    rows[100][NAMES.index("v(co3)")] = value
-    refused(tmp_path, capsys, rows, "in v(co3)")
+    rows[100][NAMES.index("v(ch3_co3)")] = value
+    refused(tmp_path, capsys, rows, "in v(ch3_co3)")
+
+
+# DECK AGAINST THE POST-PROCESSOR
+
+def read_deck():
+    slices, wires, probes = [], set(), []
+    for text in (ROOT / "benches" / "bypass.sp").read_text().splitlines():
+        fields = text.split()
+        if fields[:1] and fields[0].startswith("X") and fields[-1] == "elv_bkfa":
+            slices.append(dict(zip(PORTS, fields[1:-1])))
+        elif fields[:1] and fields[0].startswith("C") and fields[2:] == ["0", "{cwire}"]:
+            wires.add(fields[1])
+        elif fields[:1] == ["wrdata"]:
+            probes = fields[2:]
+    return slices, wires, probes
+
+
+def driving(slices, net):
+    found = [pins for pins in slices if net in (pins["SO"], pins["CO"])]
+    assert len(found) == 1, f"{net} has {len(found)} drivers"
+    return found[0]
+
+
+def loading(slices, net):
+    return [pins for pins in slices if net in (pins["SI"], pins["CI"])]
+
+
+# Each measured net must sit behind exactly as many bypassed slices as its point says, on a link with
+# the wire capacitance, and ahead of the loading slice alone, or ahead of the rest of the longest chain
+# for the adding slice's own outputs.
+@pytest.mark.parametrize("point", bypass_post.POINTS)
+@pytest.mark.parametrize("output", bypass_post.OUTPUTS)
+def test_deck_measures_each_point(point, output):
+    slices, wires, probes = read_deck()
+    net = bypass_post.net(point, output)
+    into, out_of = ("SI", "SO") if output == "so" else ("CI", "CO")
+    assert f"v({net})" in probes
+    assert net in wires
+
+    passed, pins = 0, driving(slices, net)
+    while pins["M"] == "0":
+        passed += 1
+        pins = driving(slices, pins[into])
+    assert passed == point
+    assert (pins["M"], pins["CE"], pins["SE"]) == ("vdd", "ce", "se")
+
+    following, current = 0, net
+    while True:
+        taken = loading(slices, current)
+        assert len(taken) == 1 and taken[0]["M"] == "0"
+        current = taken[0][out_of]
+        if not loading(slices, current):
+            break
+        following += 1
+    assert following == (bypass_post.CHAINS[-1] if point == 0 else 0)
 
 
 # ELMORE ESTIMATE
@@ -305,9 +419,6 @@ def test_deck_without_wire_refused(tmp_path):
     deck.write_text("chain\n.param cwire = {2*cpin}\n.end\n")
     with pytest.raises(bypass_elmore.StudyError, match="no .param cwire"):
         bypass_elmore.wire_capacitance(deck)
-
-
-PORTS = "SI CI A KI CE SE M MB SO CO KO VDD VSS".split()
 
 
 def test_one_pin_driven_at_a_time():
