@@ -5,9 +5,10 @@ import sys
 from pathlib import Path
 
 STATES = [f"{state:03b}" for state in range(8)]  # SI CI A
-SLICE_FIGURES = [f"e_add_s{state}_fJ" for state in STATES] + ["e_lines_fJ", "e_bypass_si_fJ", "e_bypass_ci_fJ"]
-CENSUS_FIGURES = ["pairs", "adding_slices", "bypass_si_pulses", "bypass_ci_pulses"] + [f"state_s{state}"
-                                                                                      for state in STATES]
+SLICE_FIGURES = [f"e_add_s{state}_fJ" for state in STATES] + ["e_lines_fJ", "e_next_ci_fJ", "e_bypass_si_fJ",
+                                                               "e_bypass_ci_fJ"]
+CENSUS_FIGURES = ["pairs", "adding_slices", "adding_ki_high", "bypass_si_pulses", "bypass_ci_pulses"] + [
+    f"state_s{state}" for state in STATES]
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
@@ -54,7 +55,10 @@ def require(figures, names, source):
 
 # ESTIMATE
 # Every adding slice draws its state's logic energy and one cycle of CE and SE. A bypassed slice draws
-# energy only for each SI or CI input at 1, which rises at evaluation and falls at precharge.
+# energy only for each SI or CI input at 1, which rises at evaluation and falls at precharge. An adding
+# slice with KI at 1 passes it to CO, and the neighbour's KO inverter charges the next row's CI through
+# the mux. The bench measures the slice at KI = 0, so that charge is counted here at the next slice's CI
+# input.
 
 def estimate(census, energy, census_source="the census", energy_source="the slice figures"):
     require(census, CENSUS_FIGURES, census_source)
@@ -74,8 +78,9 @@ def estimate(census, energy, census_source="the census", energy_source="the slic
     lines = census["adding_slices"] * energy["e_lines_fJ"]
     bypass = (census["bypass_si_pulses"] * energy["e_bypass_si_fJ"]
               + census["bypass_ci_pulses"] * energy["e_bypass_ci_fJ"])
-    per_product = [value / pairs / 1000 for value in (logic, lines, bypass)]
-    return dict(zip(("logic_pJ", "lines_pJ", "bypass_pJ"), per_product), total_pJ=sum(per_product))
+    carry = census["adding_ki_high"] * energy["e_next_ci_fJ"]
+    per_product = [value / pairs / 1000 for value in (logic, lines, bypass, carry)]
+    return dict(zip(("logic_pJ", "lines_pJ", "bypass_pJ", "carry_pJ"), per_product), total_pJ=sum(per_product))
 
 
 # COMMAND LINE

@@ -39,22 +39,23 @@ def refused(capsys, words, *arguments):
 
 # HAND-WORKED CASE
 # MD=15 MR=5 in 4x4 has six slices at 001 and two at 101, eight adding slices, five SI pulses and two
-# CI pulses: logic 6*10 + 2*20 = 100 fJ, lines 8*5 = 40 fJ, bypass 5*3 + 2*7 = 29 fJ.
+# CI pulses: logic 6*10 + 2*20 = 100 fJ, lines 8*5 = 40 fJ, bypass 5*3 + 2*7 = 29 fJ. Two adding slices
+# see KI = 1, so the carry term is 2*11 = 22 fJ at the next slice's CI input.
 
 def test_hand_worked_pair(tmp_path, capsys):
     status, out, err = estimate(capsys, CENSUS, "--run", run_folder(tmp_path, "census_energy_figures.txt"),
                                 "--corner", "tt")
     assert status == 0, err
-    assert out == "logic_pJ = 0.100\nlines_pJ = 0.040\nbypass_pJ = 0.029\ntotal_pJ = 0.169\n"
+    assert out == "logic_pJ = 0.100\nlines_pJ = 0.040\nbypass_pJ = 0.029\ncarry_pJ = 0.022\ntotal_pJ = 0.191\n"
 
 
 def test_figures_on_the_command_line(capsys):
     given = [f"--figure=e_add_s{state}_fJ={10 if state == '001' else 20 if state == '101' else 1000}"
              for state in energy_estimate.STATES]
     status, out, err = estimate(capsys, CENSUS, *given, "--figure", "e_lines_fJ=5", "--figure",
-                                "e_bypass_si_fJ=3", "--figure", "e_bypass_ci_fJ=7")
+                                "e_bypass_si_fJ=3", "--figure", "e_bypass_ci_fJ=7", "--figure", "e_next_ci_fJ=11")
     assert status == 0, err
-    assert figures_of(out)["total_pJ"] == pytest.approx(0.169)
+    assert figures_of(out)["total_pJ"] == pytest.approx(0.191)
 
 
 def test_command_line_overrides_the_run(tmp_path, capsys):
@@ -62,7 +63,7 @@ def test_command_line_overrides_the_run(tmp_path, capsys):
     status, out, _ = estimate(capsys, CENSUS, "--run", folder, "--corner", "ss", "--figure", "e_lines_fJ=6")
     assert status == 0
     assert figures_of(out)["lines_pJ"] == pytest.approx(0.048)
-    assert figures_of(out)["total_pJ"] == pytest.approx(0.177)
+    assert figures_of(out)["total_pJ"] == pytest.approx(0.199)
 
 
 @pytest.mark.parametrize("si, ci, bypass", [(3, 7, 0.029), (7, 3, 0.041)])
@@ -83,7 +84,15 @@ def test_states_are_weighted_by_the_census():
 def test_averages_over_pairs():
     census = {**energy_estimate.read_file(CENSUS), "pairs": 4}
     result = energy_estimate.estimate(census, energy_estimate.read_file(CASES / "census_energy_figures.txt"))
-    assert result["total_pJ"] == pytest.approx(0.169 / 4)
+    assert result["total_pJ"] == pytest.approx(0.191 / 4)
+
+
+# the carry term follows adding_ki_high and the next slice's CI, not its SI
+@pytest.mark.parametrize("high, carry", [(2, 0.022), (3, 0.033)])
+def test_carry_term_follows_ki(high, carry):
+    census = {**energy_estimate.read_file(CENSUS), "adding_ki_high": high}
+    result = energy_estimate.estimate(census, energy_estimate.read_file(CASES / "census_energy_figures.txt"))
+    assert result["carry_pJ"] == pytest.approx(carry)
 
 
 # REFUSALS
