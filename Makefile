@@ -67,6 +67,17 @@ study: views
 	  python3 study/precharge.py $(BUILD)/extracted/elv_bkfa.spice $(BUILD)/signoff/elvimo.sim.bkfa/spec/bkfa/$$corner \
 	    --corner $$corner || exit 1; \
 	done
+	$(MODEL) census 8 > $(BUILD)/census_8.txt
+	for corner in tt ss; do \
+	  signoff sim signoff/elvimo.toml bkfa_energy --corner $$corner --out $(BUILD)/study_energy_$$corner >/dev/null && \
+	  python3 study/energy_estimate.py $(BUILD)/census_8.txt --run $(BUILD)/study_energy_$$corner --corner $$corner || exit 1; \
+	done
+	python3 study/line_energy.py $(BUILD)/extracted/elv_bkfa.spice $(BUILD)/study_energy_tt/spec/bkfa_energy/tt
+	for corner in tt ss sf_cold; do \
+	  signoff sim signoff/elvimo.toml bypass --corner $$corner --out $(BUILD)/study_bypass_$$corner >/dev/null && \
+	  python3 study/bypass_elmore.py $(BUILD)/extracted/elv_bkfa.spice $(BUILD)/study_bypass_$$corner/spec/bypass/$$corner \
+	    --corner $$corner --work $(BUILD)/study_elmore_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)
