@@ -66,11 +66,74 @@ void metal2(Cell& cell, Coord x0, Coord y0, Coord x1, Coord y1, Coord width) {
   wire(cell, layers::Metal2, x0, y0, x1, y1, width);
 }
 
-// BIT SLICE CHECK
-void check_bit_slice(const Cell& cell) {
+// ROW TRACK CHECK
+namespace {
+geom::Rect bounds(const geom::Polygon& polygon) {
+  geom::Rect box{polygon.front().x, polygon.front().y, polygon.front().x, polygon.front().y};
+  for (const geom::Point& point : polygon) {
+    box.x0 = std::min(box.x0, point.x), box.y0 = std::min(box.y0, point.y);
+    box.x1 = std::max(box.x1, point.x), box.y1 = std::max(box.y1, point.y);
+  }
+  return box;
+}
+
+std::string text(const geom::Rect& box) {
+  return "x " + std::to_string(box.x0) + " to " + std::to_string(box.x1) + ", y " + std::to_string(box.y0) + " to " +
+         std::to_string(box.y1) + " nm";
+}
+}  // namespace
+
+void check_row_tracks(const Cell& cell) {
   auto fail = [&](const std::string& what) { throw std::runtime_error(cell.name() + ": " + what); };
   auto outline = cell.shapes().find(layers::prBoundary);
   if (outline == cell.shapes().end() || outline->second.empty()) fail("no outline on prBoundary");
+  geom::Rect frame = cell.outline();
+
+  // row tracks and the carry pieces that may touch a side
+  struct Track {
+    const char* net;
+    Coord y;
+  };
+  constexpr Track tracks[] = {{"M", track_m}, {"MB", track_mb}, {"CE", track_ce}, {"SE", track_se}};
+  constexpr Coord half = rules::Mn_a / 2;
+  std::vector<geom::Rect> allowed;
+  for (const Track& track : tracks) {
+    geom::Rect want{frame.x0, track.y - half, frame.x1, track.y + half};
+    auto found = std::find_if(cell.pins().begin(), cell.pins().end(), [&](const geom::Pin& pin) {
+      return pin.net == track.net && pin.layer == layers::Metal2;
+    });
+    if (found == cell.pins().end()) fail(std::string("no Metal2 pin ") + track.net);
+    const geom::Rect& box = found->box;
+    if (box.x0 != want.x0 || box.x1 != want.x1 || box.y0 != want.y0 || box.y1 != want.y1)
+      fail(std::string("Metal2 pin ") + track.net + " spans " + text(box) + ", its track " + text(want));
+    allowed.push_back(box);
+  }
+  for (const geom::Pin& pin : cell.pins()) {
+    bool carry = pin.layer == layers::Metal2 && pin.box.y0 == track_carry - half && pin.box.y1 == track_carry + half;
+    if (carry && ((pin.net == "KO" && pin.box.x0 == frame.x0) || (pin.net == "KI" && pin.box.x1 == frame.x1)))
+      allowed.push_back(pin.box);
+  }
+
+  // every other piece of Metal2 keeps Mn.b/2 from the edges, so abutting and mirrored copies keep Mn.b
+  auto metal2 = cell.shapes().find(layers::Metal2);
+  if (metal2 == cell.shapes().end()) return;
+  constexpr Coord clearance = rules::Mn_b / 2;
+  for (const geom::Polygon& polygon : metal2->second) {
+    geom::Rect box = bounds(polygon);
+    bool listed = std::any_of(allowed.begin(), allowed.end(), [&](const geom::Rect& pin) {
+      return box.x0 >= pin.x0 && box.x1 <= pin.x1 && box.y0 >= pin.y0 && box.y1 <= pin.y1;
+    });
+    if (listed) continue;
+    if (box.x0 < frame.x0 + clearance || box.x1 > frame.x1 - clearance || box.y0 < frame.y0 + clearance ||
+        box.y1 > frame.y1 - clearance)
+      fail("Metal2 at " + text(box) + " is within " + std::to_string(clearance) + " nm of an edge");
+  }
+}
+
+// BIT SLICE CHECK
+void check_bit_slice(const Cell& cell) {
+  auto fail = [&](const std::string& what) { throw std::runtime_error(cell.name() + ": " + what); };
+  check_row_tracks(cell);
 
   geom::Rect frame = cell.outline();
   if (frame.x0 != 0 || frame.width() != bit_pitch)

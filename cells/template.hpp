@@ -79,8 +79,12 @@ struct VectorTrack {
 constexpr VectorTrack vector_tracks[] = {
     {"A", metal3_a}, {"SO", metal3_so}, {"SI", metal3_si}, {"CI", metal3_ci}, {"CO", metal3_co}};
 
-// Throws std::runtime_error unless the outline is one bit pitch wide and every Metal3 pin is a
-// vector exactly on its track.
+// Throws std::runtime_error unless M, MB, CE and SE are pins over the full width on their tracks, and
+// every other piece of Metal2 keeps Mn.b/2 from the four edges, except KO from the left edge and KI to
+// the right edge on the carry track.
+void check_row_tracks(const Cell& cell);
+
+// check_row_tracks, and the outline one bit pitch wide with every Metal3 pin a vector exactly on its track
 void check_bit_slice(const Cell& cell);
 
 // SHAPES

@@ -44,8 +44,20 @@ Cell slice(Coord width, Coord so_shift = 0, Coord so_growth = 0) {
     std::string net(track.net);
     cell.pin(layers::Metal3, {x - half, metal3_pin_inset, x + half, cell_height - metal3_pin_inset}, net);
   }
+  for (auto [net, y] : {std::pair{"M", track_m}, {"MB", track_mb}, {"CE", track_ce}, {"SE", track_se}})
+    cell.pin(layers::Metal2, {0, y - rules::Mn_a / 2, width, y + rules::Mn_a / 2}, net);
   return cell;
 }
+
+// a bit slice with one more piece of Metal2
+Cell with_metal2(const geom::Rect& box) {
+  Cell cell = slice(bit_pitch);
+  cell.add(layers::Metal2, box);
+  return cell;
+}
+
+constexpr Coord edge = rules::Mn_b / 2;
+constexpr Coord grid = rules::grid;
 
 }  // namespace
 
@@ -65,6 +77,64 @@ int main() {
                },
                "Metal3 pin KO is not a vector");
   expect_error("no outline", [] { check_bit_slice(Cell("empty")); }, "no outline");
+
+  // ROW TRACKS AND EDGE CLEARANCE
+  expect_error("CE one grid up",
+               [] {
+                 Cell cell("test_slice");
+                 draw_frame(cell, bit_pitch);
+                 for (auto [net, y] : {std::pair{"M", track_m}, {"MB", track_mb}, {"CE", track_ce + grid}, {"SE", track_se}})
+                   cell.pin(layers::Metal2, {0, y - rules::Mn_a / 2, bit_pitch, y + rules::Mn_a / 2}, net);
+                 check_row_tracks(cell);
+               },
+               "Metal2 pin CE spans");
+  expect_error("no SE track",
+               [] {
+                 Cell cell("test_slice");
+                 draw_frame(cell, bit_pitch);
+                 for (auto [net, y] : {std::pair{"M", track_m}, {"MB", track_mb}, {"CE", track_ce}})
+                   cell.pin(layers::Metal2, {0, y - rules::Mn_a / 2, bit_pitch, y + rules::Mn_a / 2}, net);
+                 check_row_tracks(cell);
+               },
+               "no Metal2 pin SE");
+  expect_error("Metal2 at the left clearance", [] { check_row_tracks(with_metal2({edge, 600, 1000, 800})); }, "");
+  expect_error("Metal2 one grid inside the left clearance",
+               [] { check_row_tracks(with_metal2({edge - grid, 600, 1000, 800})); }, "of an edge");
+  expect_error("Metal2 at the right clearance",
+               [] { check_row_tracks(with_metal2({2000, 600, bit_pitch - edge, 800})); }, "");
+  expect_error("Metal2 one grid inside the right clearance",
+               [] { check_row_tracks(with_metal2({2000, 600, bit_pitch - edge + grid, 800})); }, "of an edge");
+  expect_error("Metal2 at the top clearance",
+               [] { check_row_tracks(with_metal2({2000, cell_height - edge - 200, 3000, cell_height - edge})); }, "");
+  expect_error("Metal2 one grid inside the top clearance",
+               [] { check_row_tracks(with_metal2({2000, cell_height - edge - 200, 3000, cell_height - edge + grid})); },
+               "of an edge");
+  expect_error("Metal2 at the bottom clearance", [] { check_row_tracks(with_metal2({2000, edge, 3000, edge + 200})); },
+               "");
+  expect_error("Metal2 one grid inside the bottom clearance",
+               [] { check_row_tracks(with_metal2({2000, edge - grid, 3000, edge + 200})); }, "of an edge");
+  expect_error("KO from the left edge on the carry track",
+               [] {
+                 Cell cell = slice(bit_pitch);
+                 cell.pin(layers::Metal2, {0, track_carry - rules::Mn_a / 2, 900, track_carry + rules::Mn_a / 2}, "KO");
+                 check_row_tracks(cell);
+               },
+               "");
+  expect_error("KO from the left edge one grid off the carry track",
+               [] {
+                 Cell cell = slice(bit_pitch);
+                 cell.pin(layers::Metal2,
+                          {0, track_carry - rules::Mn_a / 2 + grid, 900, track_carry + rules::Mn_a / 2 + grid}, "KO");
+                 check_row_tracks(cell);
+               },
+               "of an edge");
+  expect_error("KI from the left edge",
+               [] {
+                 Cell cell = slice(bit_pitch);
+                 cell.pin(layers::Metal2, {0, track_carry - rules::Mn_a / 2, 900, track_carry + rules::Mn_a / 2}, "KI");
+                 check_row_tracks(cell);
+               },
+               "of an edge");
   expect_error("elv_bkfa", [] { check_bit_slice(*build_elv_bkfa()); }, "");
 
   // PLACEMENT LOOKUPS

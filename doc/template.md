@@ -51,7 +51,9 @@ squares, 0.14 from the contact.
 
 Metal2 runs horizontally on seven tracks. The five row tracks abut from slice to slice. The carry track holds KO as
 a piece from the left edge and KI as a separate piece from the right edge, so the KO of a slice meets the KI of its
-left neighbour. Every other piece of Metal2 keeps 0.105 from the left and right edges.
+left neighbour. Every other piece of Metal2 keeps 0.105 (half of M2.b) from all four edges, so that abutting and
+mirrored copies keep M2.b. check_row_tracks in cells/template.cpp checks the four row tracks and these clearances
+for every slice, whatever its width.
 
 | Track | y | Use in elv_bkfa |
 |---|---|---|
@@ -66,9 +68,10 @@ left neighbour. Every other piece of Metal2 keeps 0.105 from the left and right 
 The tracks are 0.20 wide. M and MB are one poly contact plus Gat.b apart, the least at which a mux gate can take
 both. CE and SE split the rest of the band up to the carry track into three equal gaps of 0.335, because every
 eval-line edge charges the coupling to both neighbours. A Metal2 wire on the old level 5 between them would have
-added a third neighbour at 0.21, so CI runs over the VDD rail instead. That track is 0.105 (half of M2.b) from the
-cell edge, so the mirrored row's copy keeps M2.b, and Metal2 reaches it from the carry track only where nothing
-else lies on the carry track.
+added a third neighbour at 0.21, so CI runs over the VDD rail instead. The edge of that track is 0.11 from the
+cell edge, so the mirrored row's copy lies 0.22 away, and Metal2 reaches it from the carry track only where nothing
+else lies on the carry track. Over its span (x from 7.83 to 13.78 in elv_bkfa) no via can reach the VDD rail from
+above.
 
 Gates reach M, MB, CE and SE through a poly contact and Via1 at the track. The other nets of the slice use Metal1
 lanes in the band at five levels, 1.065, 1.475, 1.885, 2.295 and 2.705 (levels 1 to 5).
@@ -86,6 +89,14 @@ input of the next at the row boundary. Slices draw no other Metal3 and no Metal4
 | SI | 12.96 | input |
 | CI | 13.47 | input |
 | CO | 14.20 | output |
+
+## Keep-outs for the tiler and the other slices
+
+- Every slice of a row keeps its Metal3 off the SO, SI, CI and CO x positions of the bit pitch, because the
+  vectors of the lower weights leave their last row and run down over the timers and end slices.
+- Straps from the VDD rail to Metal4 keep clear of the span of the track over the VDD rail and of the Metal3
+  jogs at the row boundaries.
+- The row timer sits right of the LSB slice and drives M, MB, CE and SE into it by abutment.
 
 ## Floorplan of elv_bkfa
 
