@@ -1,4 +1,4 @@
-elv_bkfa energy per evaluate-and-precharge cycle over SI, CI and A, eval lines apart, and a bypassed slice per SI and CI pulse
+elv_bkfa energy per evaluate-and-precharge cycle over SI, CI and A, eval lines apart, a bypassed slice per SI and CI pulse, an M and MB toggle and an A pulse
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -20,6 +20,7 @@ Vdd vdd 0 {vdd}
 Vbypass bypass_vdd 0 {vdd}
 Vload load_vdd 0 {vdd}
 Vdrive drive_vdd 0 {vdd}
+Vtoggle toggle_vdd 0 {vdd}
 
 * INPUT STATES
 * Each counter bit changes between cycles and is gated by the input window, so every input returns to 0.
@@ -60,6 +61,19 @@ Vref_si ref_si 0 PULSE(0 {vdd} {in_rise} {tedge} {tedge} {in_fall - in_rise - te
 Vref_ci ref_ci 0 PULSE(0 {vdd} {tframe + in_rise} {tedge} {tedge} {in_fall - in_rise - tedge} {100*tframe})
 Xref ref_si ref_ci 0 0 0 0 load_vdd 0 ref_so ref_co ref_ko load_vdd 0 elv_bkfa
 
+* TOGGLED SLICE
+* M rises at the start of frame 1, falls at the start of frame 2 and rises again at the start of frame 3,
+* and MB does the reverse. A pulses alone in frame 0, as in a dormant row, and in frame 4, as in an adding
+* row waiting in precharge.
+Vtoggle_m toggle_m 0 PWL(0 0 {tframe + in_rise} 0 {tframe + in_rise + tedge} {vdd} {2*tframe + in_rise} {vdd}
++ {2*tframe + in_rise + tedge} 0 {3*tframe + in_rise} 0 {3*tframe + in_rise + tedge} {vdd})
+Vtoggle_mb toggle_mb 0 PWL(0 {vdd} {tframe + in_rise} {vdd} {tframe + in_rise + tedge} 0 {2*tframe + in_rise} 0
++ {2*tframe + in_rise + tedge} {vdd} {3*tframe + in_rise} {vdd} {3*tframe + in_rise + tedge} 0)
+Vtoggle_a toggle_a 0 PWL(0 0 {in_rise} 0 {in_rise + tedge} {vdd} {in_fall} {vdd}
++ {in_fall + tedge} 0 {4*tframe + in_rise} 0 {4*tframe + in_rise + tedge} {vdd}
++ {4*tframe + in_fall} {vdd} {4*tframe + in_fall + tedge} 0)
+Xtoggle 0 0 toggle_a 0 0 0 toggle_m toggle_mb toggle_so toggle_co toggle_ko toggle_vdd 0 elv_bkfa
+
 * LOADS
 * SO and CO drive SI and CI of the next row's slice, KO drives KI of the left neighbour. The loads are
 * adding slices waiting with both eval lines low, on a supply of their own.
@@ -70,6 +84,9 @@ Xload_bypass_so bypass_so 0 0 0 0 0 load_vdd 0 load_bso_so load_bso_co load_bso_
 Xload_bypass_co 0 bypass_co 0 0 0 0 load_vdd 0 load_bco_so load_bco_co load_bco_ko load_vdd 0 elv_bkfa
 Xload_bypass_ko 0 0 0 bypass_ko 0 0 load_vdd 0 load_bko_so load_bko_co load_bko_ko load_vdd 0 elv_bkfa
 
+* The toggled slice's outputs stay at 0, so one load slice takes SO, CO and KO to keep the run short.
+Xload_toggle toggle_so toggle_co 0 toggle_ko 0 0 load_vdd 0 load_t_so load_t_co load_t_ko load_vdd 0 elv_bkfa
+
 .control
 * The run ends where the window has risen for an eleventh frame, which closes the tenth. An end time off
 * every source breakpoint stopped ngspice on a timestep too small. A 2 ps step moved no figure by more
@@ -79,6 +96,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata bkfa_energy.dat v(vdd) v(window) v(si) v(ci) v(a) v(ki) v(m) v(mb) v(ce) v(se) v(so) v(co) v(ko) v(xdut.sum) v(xdut.xc) v(xdut.xs) i(vdd) i(vce) i(vse) v(bypass_si) v(bypass_ci) v(bypass_so) v(bypass_co) v(bypass_ko) i(vbypass) i(vbypass_si) i(vbypass_ci) i(vref_si) i(vref_ci)
++ v(toggle_m) v(toggle_mb) v(toggle_a) v(toggle_so) v(toggle_co) v(toggle_ko) i(vtoggle) i(vtoggle_m) i(vtoggle_mb)
++ i(vtoggle_a)
 .endc
 
 .end

@@ -22,8 +22,14 @@ COLUMNS = {
     "bypass_co": "v(bypass_co)", "bypass_ko": "v(bypass_ko)",
     "i_bypass": "i(vbypass)", "i_bypass_si": "i(vbypass_si)", "i_bypass_ci": "i(vbypass_ci)",
     "i_ref_si": "i(vref_si)", "i_ref_ci": "i(vref_ci)",
+    "toggle_m": "v(toggle_m)", "toggle_mb": "v(toggle_mb)", "toggle_a": "v(toggle_a)",
+    "toggle_so": "v(toggle_so)", "toggle_co": "v(toggle_co)", "toggle_ko": "v(toggle_ko)",
+    "i_toggle": "i(vtoggle)", "i_toggle_m": "i(vtoggle_m)", "i_toggle_mb": "i(vtoggle_mb)",
+    "i_toggle_a": "i(vtoggle_a)",
 }
 PRECHARGED = {"xc": 1, "xs": 1, "sum": 0, "so": 0, "ko": 0}
+TOGGLE_M = (True, False, True)      # M rises, falls and rises again, MB the reverse
+A_ROWS = {0: "dormant", 1: "adding"}  # the toggled slice's M during an A pulse
 
 
 def read(folder):
@@ -155,6 +161,81 @@ class BypassPulse:
         positive(self.energy, f"bypassed {line.upper()} pulse energy")
 
 
+class Toggles:
+    """M and MB of the toggled slice moving in opposite directions, M first rising."""
+
+    def __init__(self, waves):
+        m_edges, mb_edges = edges(waves, "toggle_m"), edges(waves, "toggle_mb")
+        if len(m_edges) != len(TOGGLE_M) or len(mb_edges) != len(TOGGLE_M):
+            raise BenchError(f"toggled M and MB move {len(m_edges)} and {len(mb_edges)} times, "
+                             f"expected {len(TOGGLE_M)} each")
+        for (t, rising), expected, (t_mb, rising_mb) in zip(m_edges, TOGGLE_M, mb_edges):
+            if rising != expected:
+                raise BenchError(f"toggled M {moves(rising)} at {ns(t)}, expected it to {move(expected)}")
+            if rising_mb == rising or abs(t_mb - t) > GUARD:
+                raise BenchError(f"toggled MB {moves(rising_mb)} at {ns(t_mb)}, expected it to "
+                                 f"{move(not rising)} with M at {ns(t)}")
+        quiet_outputs(waves, waves.time[0], waves.time[-1])
+
+        # Each direction is charged to the line that rises, until it falls again.
+        self.energy = {}
+        for line, edge_pair in (("m", m_edges[0:2]), ("mb", mb_edges[1:3])):
+            name = f"toggle_{line}"
+            start = edge_start(waves, name, edge_pair[0][0], True)
+            stop = edge_start(waves, name, edge_pair[1][0], False)
+            self.energy[line] = energy(waves, f"i_{name}", start, stop) + energy(waves, "i_toggle", start, stop)
+            positive(self.energy[line], f"toggle energy with {line.upper()} rising")
+
+
+class APulses:
+    """One A pulse on the toggled slice with M at 0 and one with M at 1."""
+
+    def __init__(self, waves, frame_list):
+        rises = waves.crossings("toggle_a", 0.5, True)
+        if len(rises) != len(A_ROWS):
+            raise BenchError(f"toggled A rises {len(rises)} times, expected {len(A_ROWS)}")
+        self.energy = {}
+        for rise in rises:
+            start, stop = next(((start, stop) for start, stop in frame_list if start <= rise < stop),
+                               (None, None))
+            if start is None:
+                raise BenchError(f"toggled A rises at {ns(rise)}, outside every frame")
+            pulse = Pulse(waves, "toggle_a", start, stop)
+            select = bkfa_post.logic_level(waves, "toggle_m", rise)
+            for name, bit in (("toggle_m", select), ("toggle_mb", 1 - select)):
+                low, high = waves.span(name, start, stop)
+                if abs(low / waves.vdd - bit) > LEVEL or abs(high / waves.vdd - bit) > LEVEL:
+                    raise BenchError(f"{name.upper()} not held at {bit} during the A pulse at {ns(rise)}")
+            quiet_outputs(waves, start, stop)
+
+            row = A_ROWS[select]
+            if row in self.energy:
+                raise BenchError(f"two A pulses in the {row} row, the second at {ns(rise)}")
+            self.energy[row] = (energy(waves, "i_toggle_a", pulse.rise_start, pulse.fall_start)
+                                + energy(waves, "i_toggle", start, stop))
+            positive(self.energy[row], f"A pulse energy in the {row} row")
+
+
+def edges(waves, name):
+    """Every 50% crossing of a line as (time, rising), in order."""
+    return sorted([(t, True) for t in waves.crossings(name, 0.5, True)]
+                  + [(t, False) for t in waves.crossings(name, 0.5, False)])
+
+
+def move(rising):
+    return "rise" if rising else "fall"
+
+
+def moves(rising):
+    return move(rising) + "s"
+
+
+def quiet_outputs(waves, start, stop):
+    for name in ("so", "co", "ko"):
+        if waves.span(f"toggle_{name}", start, stop)[1] > LEVEL * waves.vdd:
+            raise BenchError(f"toggled {name.upper()} rose between {ns(start)} and {ns(stop)}")
+
+
 def frames(waves):
     """A frame runs from one rise of the input window to the next."""
     starts = [edge_start(waves, "window", rise, True) for rise in waves.crossings("window", 0.5, True)]
@@ -165,7 +246,8 @@ def frames(waves):
 
 def measure(waves):
     cycles, pulses = {}, {}
-    for start, stop in frames(waves):
+    frame_list = frames(waves)
+    for start, stop in frame_list:
         moving = [name for name in ("ce", "bypass_si", "bypass_ci") if waves.crossings(name, 0.5, True, start, stop)]
         if len(moving) != 1:
             raise BenchError(f"frame from {ns(start)} to {ns(stop)} holds {len(moving)} cycles, expected 1")
@@ -187,12 +269,13 @@ def measure(waves):
         if line not in pulses:
             raise BenchError(f"no pulse on the bypassed {line.upper()}")
     positive(sum(cycle.slice for cycle in cycles.values()) / len(cycles), "average slice energy")
-    return cycles, pulses
+    toggles = Toggles(waves)
+    return cycles, pulses, toggles, APulses(waves, frame_list)
 
 
 # FIGURES
 
-def figures(cycles, pulses):
+def figures(cycles, pulses, toggles, a_pulses):
     """Name and energy in joules of every figure the bench prints."""
     adding = [cycles[key].slice for key in STATES]
     lines = [cycles[key].ce + cycles[key].se for key in STATES]
@@ -211,6 +294,12 @@ def figures(cycles, pulses):
         ("e_bypass_fJ", max(pulse.energy for pulse in pulses.values())),
         ("e_next_si_fJ", pulses["si"].next_input),
         ("e_next_ci_fJ", pulses["ci"].next_input),
+        ("e_toggle_m_fJ", toggles.energy["m"]),
+        ("e_toggle_mb_fJ", toggles.energy["mb"]),
+        ("e_toggle_fJ", (toggles.energy["m"] + toggles.energy["mb"]) / 2),
+        ("e_a_dormant_fJ", a_pulses.energy["dormant"]),
+        ("e_a_adding_fJ", a_pulses.energy["adding"]),
+        ("e_a_rise_fJ", max(a_pulses.energy.values())),
     ]
     return found
 

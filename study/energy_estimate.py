@@ -9,6 +9,7 @@ SLICE_FIGURES = [f"e_add_s{state}_fJ" for state in STATES] + ["e_lines_fJ", "e_n
                                                                "e_bypass_ci_fJ"]
 CENSUS_FIGURES = ["pairs", "adding_slices", "adding_ki_high", "bypass_si_pulses", "bypass_ci_pulses"] + [
     f"state_s{state}" for state in STATES]
+SELECT_FIGURES = {"mr_toggles": "e_toggle_fJ", "md_rises": "e_a_rise_fJ"}
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
@@ -59,10 +60,14 @@ def require(figures, names, source):
 # slice with KI at 1 passes it to CO, and the neighbour's KO inverter charges the next row's CI through
 # the mux. The bench measures the slice at KI = 0, so that charge is counted here at the next slice's CI
 # input.
+# Each MR bit that changes toggles M and MB over the slices of its row, and each MD bit that rises charges
+# A over the slices of its diagonal, one in every row. Both counts depend on the operand sequence, so they
+# are given per product and a term is left out when its count is not.
 
-def estimate(census, energy, census_source="the census", energy_source="the slice figures"):
-    require(census, CENSUS_FIGURES, census_source)
-    require(energy, SLICE_FIGURES, energy_source)
+def estimate(census, energy, census_source="the census", energy_source="the slice figures", counts=None):
+    counts = {name: value for name, value in (counts or {}).items() if value is not None}
+    require(census, CENSUS_FIGURES + ["adding_rows", "bypassing_rows"], census_source)
+    require(energy, SLICE_FIGURES + [SELECT_FIGURES[name] for name in counts], energy_source)
     pairs = census["pairs"]
     if pairs < 1:
         raise EstimateError(f"the census counts {pairs:g} pairs")
@@ -70,7 +75,9 @@ def estimate(census, energy, census_source="the census", energy_source="the slic
     if states != census["adding_slices"]:
         raise EstimateError(f"the census states add up to {states:g}, not adding_slices = "
                             f"{census['adding_slices']:g}")
-    for name in SLICE_FIGURES:
+    if census["adding_rows"] < 1:
+        raise EstimateError(f"the census counts {census['adding_rows']:g} adding rows")
+    for name in SLICE_FIGURES + [SELECT_FIGURES[name] for name in counts]:
         if energy[name] < 0:
             raise EstimateError(f"{name} = {energy[name]:g} is negative")
 
@@ -79,14 +86,35 @@ def estimate(census, energy, census_source="the census", energy_source="the slic
     bypass = (census["bypass_si_pulses"] * energy["e_bypass_si_fJ"]
               + census["bypass_ci_pulses"] * energy["e_bypass_ci_fJ"])
     carry = census["adding_ki_high"] * energy["e_next_ci_fJ"]
-    per_product = [value / pairs / 1000 for value in (logic, lines, bypass, carry)]
-    return dict(zip(("logic_pJ", "lines_pJ", "bypass_pJ", "carry_pJ"), per_product), total_pJ=sum(per_product))
+    result = {name: value / pairs / 1000 for name, value in
+              (("logic_pJ", logic), ("lines_pJ", lines), ("bypass_pJ", bypass), ("carry_pJ", carry))}
+
+    slices_per_row = census["adding_slices"] / census["adding_rows"]
+    rows = (census["adding_rows"] + census["bypassing_rows"]) / pairs
+    spans = {"mr_toggles": ("toggle_pJ", slices_per_row), "md_rises": ("a_rise_pJ", rows)}
+    for count, (name, slices) in spans.items():
+        if count in counts:
+            result[name] = counts[count] * slices * energy[SELECT_FIGURES[count]] / 1000
+        else:
+            result[count] = None
+    result["total_pJ"] = sum(value for value in result.values() if value is not None)
+    return result
 
 
 # COMMAND LINE
 def given_figure(text):
     name, _, value = text.partition("=")
     return read_figures([f"{name.strip()} = {value.strip()}"], f"--figure {text}")
+
+
+def given_count(text, option):
+    try:
+        value = float(text)
+    except ValueError:
+        raise EstimateError(f"{option} is '{text}', not a number")
+    if not math.isfinite(value) or value < 0:
+        raise EstimateError(f"{option} is {text}, expected a count of 0 or more")
+    return value
 
 
 def main(argv):
@@ -96,6 +124,14 @@ def main(argv):
     parser.add_argument("--corner", help="the corner of that run whose figures are read")
     parser.add_argument("--figure", action="append", default=[], metavar="NAME=VALUE",
                         help="a slice figure in fJ, taken over the run's")
+    parser.add_argument("--mr-toggles", metavar="N",
+                        help="MR bits that change per product, each toggling M and MB of its row. For "
+                             "independent uniformly random operands in sequence a bit changes with "
+                             "probability 1/2, 4 per product in the 8x8. Without it the term is left out")
+    parser.add_argument("--md-rises", metavar="N",
+                        help="MD bits that rise per product, each charging A on its diagonal. For "
+                             "independent uniformly random operands in sequence a bit rises with "
+                             "probability 1/4, 2 per product in the 8x8. Without it the term is left out")
     options = parser.parse_args(argv[1:])
     try:
         census = read_file(options.census)
@@ -110,12 +146,15 @@ def main(argv):
             energy.update(given_figure(text))
         if options.figure:
             sources.append("--figure")
-        result = estimate(census, energy, options.census, " and ".join(sources) or "the command line")
+        counts = {name: given_count(text, option) for name, text, option in (
+            ("mr_toggles", options.mr_toggles, "--mr-toggles"), ("md_rises", options.md_rises, "--md-rises"))
+            if text is not None}
+        result = estimate(census, energy, options.census, " and ".join(sources) or "the command line", counts)
     except EstimateError as error:
         print(f"energy_estimate.py: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = not given" if value is None else f"{name} = {value:.3f}")
     return 0
 
 

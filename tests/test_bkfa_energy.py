@@ -22,7 +22,9 @@ FC = 1e-15
 NAMES = ["time", "v(vdd)", "v(window)", "v(si)", "v(ci)", "v(a)", "v(ki)", "v(m)", "v(mb)", "v(ce)", "v(se)",
          "v(so)", "v(co)", "v(ko)", "v(xdut.sum)", "v(xdut.xc)", "v(xdut.xs)", "i(vdd)", "i(vce)", "i(vse)",
          "v(bypass_si)", "v(bypass_ci)", "v(bypass_so)", "v(bypass_co)", "v(bypass_ko)", "i(vbypass)",
-         "i(vbypass_si)", "i(vbypass_ci)", "i(vref_si)", "i(vref_ci)"]
+         "i(vbypass_si)", "i(vbypass_ci)", "i(vref_si)", "i(vref_ci)", "v(toggle_m)", "v(toggle_mb)",
+         "v(toggle_a)", "v(toggle_so)", "v(toggle_co)", "v(toggle_ko)", "i(vtoggle)", "i(vtoggle_m)",
+         "i(vtoggle_mb)", "i(vtoggle_a)"]
 
 
 # DECK TIMING IN STEPS
@@ -43,6 +45,8 @@ FRAMES = 10
 END = FRAMES * FRAME + IN_RISE + 2  # the window has risen for an eleventh frame
 ADDING = {2 + index: key for index, key in enumerate(post.STATES)}
 BYPASS = {0: "si", 1: "ci"}
+TOGGLES = [frame * FRAME + IN_RISE for frame in (1, 2, 3)]  # steps where M rises, falls and rises
+A_FRAMES = {0: "dormant", 4: "adding"}
 
 
 def frame_start(frame):
@@ -67,6 +71,10 @@ class Charges:
         self.pulse = {"si": 15 * FC, "ci": 17 * FC}
         self.bypass_supply = {"si": 2 * FC, "ci": 3 * FC}
         self.next_input = {"si": 5 * FC, "ci": 6 * FC}  # the lone next slice's input
+        self.toggle = {"m": 13 * FC, "mb": 11 * FC}
+        self.toggle_supply = {"m": 0.5 * FC, "mb": 1.5 * FC}
+        self.a = {"dormant": 4 * FC, "adding": 4.5 * FC}
+        self.a_supply = {"dormant": 2 * FC, "adding": 0.25 * FC}
 
     def lines(self, key):
         return self.ce[key] - self.returned + self.se[key]
@@ -118,6 +126,25 @@ def sample(index, charges):
         row["i(vbypass)"] = bump(offset, IN_RISE + DELAY, charges.bypass_supply[line])
         reference = charges.next_input[line]
         row[f"i(vref_{line})"] = bump(offset, IN_RISE, reference) - bump(offset, IN_FALL, reference)
+
+    first, second, third = TOGGLES
+    row["v(toggle_m)"] = VDD if first < index <= second or index > third else 0.0
+    row["v(toggle_mb)"] = VDD - row["v(toggle_m)"]
+    rising = {"m": (first, third), "mb": (second,)}
+    for line, other in (("m", "mb"), ("mb", "m")):
+        for edge in rising[line]:
+            row[f"i(vtoggle_{line})"] += bump(index, edge, charges.toggle[line])
+            row[f"i(vtoggle_{other})"] -= bump(index, edge, charges.toggle[other])
+    if frame in (1, 2):
+        line = "m" if frame == 1 else "mb"
+        row["i(vtoggle)"] = bump(offset, IN_RISE + DELAY, charges.toggle_supply[line])
+
+    a_row = A_FRAMES.get(frame)
+    if a_row:
+        row["v(toggle_a)"] = high(offset, IN_RISE, IN_FALL)
+        charge = charges.a[a_row]
+        row["i(vtoggle_a)"] = bump(offset, IN_RISE, charge) - bump(offset, IN_FALL, charge)
+        row["i(vtoggle)"] = bump(offset, IN_FALL + DELAY, charges.a_supply[a_row])
     return [row[name] for name in NAMES]
 
 
@@ -222,6 +249,12 @@ def test_ideal_figures(tmp_path, capsys):
     assert figures["e_bypass_fJ"] == fj(14 * FC)
     assert figures["e_next_si_fJ"] == fj(5 * FC)
     assert figures["e_next_ci_fJ"] == fj(6 * FC)
+    assert figures["e_toggle_m_fJ"] == fj(13.5 * FC)
+    assert figures["e_toggle_mb_fJ"] == fj(12.5 * FC)
+    assert figures["e_toggle_fJ"] == fj(13 * FC)
+    assert figures["e_a_dormant_fJ"] == fj(6 * FC)
+    assert figures["e_a_adding_fJ"] == fj(4.75 * FC)
+    assert figures["e_a_rise_fJ"] == fj(6 * FC)
 
 
 def test_state_names_follow_si_ci_a():
@@ -303,6 +336,24 @@ def test_next_input_that_draws_nothing_refused(tmp_path, capsys):
     refused(tmp_path, capsys, ideal(charges), "next slice's CI input energy")
 
 
+# each toggle direction is named for the line that rises, the toggle figure is their average, and the A
+# figure is the larger of the two rows
+@pytest.mark.parametrize("kind, names, first, second, summary, value", [
+    ("toggle", ("m", "mb"), 16, 15, "e_toggle_fJ", 15.5),
+    ("toggle", ("m", "mb"), 15, 16, "e_toggle_fJ", 15.5),
+    ("a", ("dormant", "adding"), 6, 5, "e_a_rise_fJ", 6),
+    ("a", ("dormant", "adding"), 5, 6, "e_a_rise_fJ", 6),
+])
+def test_both_orders(tmp_path, capsys, kind, names, first, second, summary, value):
+    charges = Charges()
+    setattr(charges, kind, {names[0]: first * FC, names[1]: second * FC})
+    setattr(charges, f"{kind}_supply", dict.fromkeys(names, 0.0))
+    figures = passes(tmp_path, capsys, ideal(charges))
+    assert figures[f"e_{kind}_{names[0]}_fJ"] == fj(first * FC)
+    assert figures[f"e_{kind}_{names[1]}_fJ"] == fj(second * FC)
+    assert figures[summary] == fj(value * FC)
+
+
 # LEVELS JUST INSIDE AND JUST PAST 10% OF VDD
 
 # SI CI A = 111 evaluates both nodes, and the frame ends at the next window rise
@@ -364,6 +415,19 @@ def test_one_bypassed_input_at_a_time(tmp_path, capsys, share, status):
     judged(tmp_path, capsys, rows, status, "bypassed SI and CI both moved")
 
 
+@pytest.mark.parametrize("name", ["v(toggle_so)", "v(toggle_co)", "v(toggle_ko)"])
+@pytest.mark.parametrize("share, status", [(0.09, 0), (0.11, 1)])
+def test_toggled_outputs_stay_low(tmp_path, capsys, name, share, status):
+    rows = override(copy(), name, at(2, 3e-9), at(2, 3.2e-9), share)
+    judged(tmp_path, capsys, rows, status, f"toggled {name[9:11].upper()} rose")
+
+
+@pytest.mark.parametrize("share, status", [(0.09, 0), (0.11, 1)])
+def test_select_held_during_a_pulse(tmp_path, capsys, share, status):
+    rows = override(copy(), "v(toggle_m)", at(0, 8e-9), at(0, 8.2e-9), share)
+    judged(tmp_path, capsys, rows, status, "TOGGLE_M not held at 0")
+
+
 # EDGE START AND SIGN
 
 @pytest.mark.parametrize("share, start", [(0.0009, 2), (0.0011, 1)])
@@ -409,6 +473,21 @@ def test_ce_energy_above_zero(tmp_path, capsys, returned, status):
         refused(tmp_path, capsys, ideal(charges), "CE energy after")
     else:
         assert passes(tmp_path, capsys, ideal(charges))["e_ce_fJ"] == fj(0.1 * FC)
+
+
+@pytest.mark.parametrize("line, name", [("m", "M"), ("mb", "MB")])
+def test_toggle_that_draws_nothing_refused(tmp_path, capsys, line, name):
+    charges = Charges()
+    charges.toggle[line] = 0.0
+    charges.toggle_supply[line] = 0.0
+    refused(tmp_path, capsys, ideal(charges), f"toggle energy with {name} rising")
+
+
+def test_a_pulse_that_draws_nothing_refused(tmp_path, capsys):
+    charges = Charges()
+    charges.a["adding"] = 0.0
+    charges.a_supply["adding"] = 0.0
+    refused(tmp_path, capsys, ideal(charges), "A pulse energy in the adding row")
 
 
 # FRAMES AND ORDER
@@ -464,6 +543,60 @@ def test_run_cut_short_refused(tmp_path, capsys):
 def test_window_without_frames_refused(tmp_path, capsys):
     rows = [row for row in copy() if row[0] < frame_start(1)]
     refused(tmp_path, capsys, rows, "too few to close a frame")
+
+
+# TOGGLES AND A PULSES
+
+def test_missing_toggle_refused(tmp_path, capsys):
+    third = TOGGLES[2] * STEP
+    rows = override(copy(), "v(toggle_m)", third, END * STEP + STEP, 0.0)
+    rows = override(rows, "v(toggle_mb)", third, END * STEP + STEP, 1.0)
+    refused(tmp_path, capsys, rows, "toggled M and MB move 2 and 2 times, expected 3 each")
+
+
+def test_toggle_in_the_wrong_direction_refused(tmp_path, capsys):
+    rows = copy()
+    m, mb = NAMES.index("v(toggle_m)"), NAMES.index("v(toggle_mb)")
+    for row in rows:
+        row[m], row[mb] = row[mb], row[m]
+    refused(tmp_path, capsys, rows, "toggled M falls at 10.512 ns, expected it to rise")
+
+
+def test_mb_moving_with_m_refused(tmp_path, capsys):
+    rows = copy()
+    m, mb = NAMES.index("v(toggle_m)"), NAMES.index("v(toggle_mb)")
+    for row in rows:
+        row[mb] = row[m]
+    refused(tmp_path, capsys, rows, "toggled MB rises at 10.512 ns, expected it to fall with M")
+
+
+# MB must move within GUARD (4 steps) of M
+@pytest.mark.parametrize("late, status", [(3, 0), (5, 1)])
+def test_mb_late(tmp_path, capsys, late, status):
+    second = TOGGLES[1]
+    rows = override(copy(), "v(toggle_mb)", (second + 1) * STEP, (second + late + 1) * STEP, 0.0)
+    judged(tmp_path, capsys, rows, status, "expected it to rise with M")
+
+
+def test_missing_a_pulse_refused(tmp_path, capsys):
+    rows = override(copy(), "v(toggle_a)", at(4, 0), at(5, 0), 0.0)
+    refused(tmp_path, capsys, rows, "toggled A rises 1 times, expected 2")
+
+
+# the toggles come first in a run, so this is only reached on its own
+def test_a_pulses_in_one_kind_of_row_refused(tmp_path):
+    rows = override(copy(), "v(toggle_m)", 0.0, END * STEP + STEP, 0.0)
+    rows = override(rows, "v(toggle_mb)", 0.0, END * STEP + STEP, 1.0)
+    write(tmp_path, rows)
+    trace = post.read(tmp_path)
+    with pytest.raises(waves.BenchError, match="two A pulses in the dormant row, the second at 40.513 ns"):
+        post.APulses(trace, post.frames(trace))
+
+
+def test_a_pulse_across_a_toggle_refused(tmp_path, capsys):
+    rows = override(copy(), "v(toggle_a)", at(4, 0), at(5, 0), 0.0)
+    rows = override(rows, "v(toggle_a)", at(2, (IN_RISE + 2) * STEP), at(2, IN_FALL * STEP), 1.0)
+    refused(tmp_path, capsys, rows, "TOGGLE_M not held at 0 during the A pulse")
 
 
 # INPUTS THAT MUST FAIL

@@ -26,7 +26,8 @@ def estimate(capsys, *arguments):
 
 
 def figures_of(out):
-    return dict((name, float(value)) for name, value in (line.split(" = ") for line in out.splitlines()))
+    pairs = (line.split(" = ") for line in out.splitlines())
+    return {name: None if value == "not given" else float(value) for name, value in pairs}
 
 
 def refused(capsys, words, *arguments):
@@ -46,7 +47,98 @@ def test_hand_worked_pair(tmp_path, capsys):
     status, out, err = estimate(capsys, CENSUS, "--run", run_folder(tmp_path, "census_energy_figures.txt"),
                                 "--corner", "tt")
     assert status == 0, err
-    assert out == "logic_pJ = 0.100\nlines_pJ = 0.040\nbypass_pJ = 0.029\ncarry_pJ = 0.022\ntotal_pJ = 0.191\n"
+    assert out == ("logic_pJ = 0.100\nlines_pJ = 0.040\nbypass_pJ = 0.029\ncarry_pJ = 0.022\n"
+                   "mr_toggles = not given\nmd_rises = not given\ntotal_pJ = 0.191\n")
+
+
+# The 4x4 census has two adding rows of four slices and four rows in all, so a row and a diagonal both
+# span four slices: three MR changes cost 3*4*9 = 108 fJ and two MD rises 2*4*2.5 = 20 fJ.
+def test_hand_worked_toggles_and_a_rises(tmp_path, capsys):
+    status, out, err = estimate(capsys, CENSUS, "--run", run_folder(tmp_path, "census_energy_figures.txt"),
+                                "--corner", "tt", "--mr-toggles", "3", "--md-rises", "2")
+    assert status == 0, err
+    assert out == ("logic_pJ = 0.100\nlines_pJ = 0.040\nbypass_pJ = 0.029\ncarry_pJ = 0.022\n"
+                   "toggle_pJ = 0.108\na_rise_pJ = 0.020\ntotal_pJ = 0.319\n")
+
+
+@pytest.mark.parametrize("option, value, given, missing", [
+    ("--mr-toggles", "0.5", {"toggle_pJ": 0.018}, "md_rises"),
+    ("--md-rises", "1.5", {"a_rise_pJ": 0.015}, "mr_toggles"),
+])
+def test_one_count_given(tmp_path, capsys, option, value, given, missing):
+    status, out, err = estimate(capsys, CENSUS, "--run", run_folder(tmp_path, "census_energy_figures.txt"),
+                                "--corner", "tt", option, value)
+    assert status == 0, err
+    figures = figures_of(out)
+    assert figures[missing] is None
+    for name, energy in given.items():
+        assert figures[name] == pytest.approx(energy)
+        assert figures["total_pJ"] == pytest.approx(0.191 + energy)
+
+
+# a row follows adding_slices / adding_rows and a diagonal the rows of a product, so they differ here
+def test_row_and_diagonal_spans():
+    census = {**energy_estimate.read_file(CENSUS), "adding_slices": 12, "state_s000": 4, "adding_rows": 2,
+              "bypassing_rows": 3}
+    energy = energy_estimate.read_file(CASES / "census_energy_figures.txt")
+    result = energy_estimate.estimate(census, energy, counts={"mr_toggles": 1, "md_rises": 1})
+    assert result["toggle_pJ"] == pytest.approx(6 * 9 / 1000)
+    assert result["a_rise_pJ"] == pytest.approx(5 * 2.5 / 1000)
+
+
+@pytest.mark.parametrize("count, figure", [("mr_toggles", "e_toggle_fJ"), ("md_rises", "e_a_rise_fJ")])
+def test_count_without_its_figure(count, figure):
+    energy = energy_estimate.read_file(CASES / "census_energy_figures.txt")
+    del energy[figure]
+    census = energy_estimate.read_file(CENSUS)
+    assert energy_estimate.estimate(census, energy)["total_pJ"] == pytest.approx(0.191)
+    with pytest.raises(energy_estimate.EstimateError, match=f"{figure} missing from the slice figures"):
+        energy_estimate.estimate(census, energy, counts={count: 1})
+
+
+def test_count_without_its_figure_on_the_command_line(capsys):
+    given = [f"--figure=e_add_s{state}_fJ=1" for state in energy_estimate.STATES]
+    given += ["--figure=e_lines_fJ=5", "--figure=e_bypass_si_fJ=3", "--figure=e_bypass_ci_fJ=7",
+              "--figure=e_next_ci_fJ=11", "--figure=e_a_rise_fJ=2"]
+    refused(capsys, ["e_toggle_fJ missing from --figure"], CENSUS, *given, "--mr-toggles", "4")
+
+
+def test_census_without_rows():
+    energy = energy_estimate.read_file(CASES / "census_energy_figures.txt")
+    census = energy_estimate.read_file(CENSUS)
+    with pytest.raises(energy_estimate.EstimateError, match="counts 0 adding rows"):
+        energy_estimate.estimate({**census, "adding_rows": 0}, energy)
+    del census["bypassing_rows"]
+    with pytest.raises(energy_estimate.EstimateError, match="bypassing_rows missing from the census"):
+        energy_estimate.estimate(census, energy)
+
+
+@pytest.mark.parametrize("option, value, words", [
+    ("--mr-toggles", "four", ["--mr-toggles is 'four', not a number"]),
+    ("--mr-toggles", "4x", ["--mr-toggles is '4x', not a number"]),
+    ("--md-rises", "nan", ["--md-rises is nan, expected a count"]),
+    ("--md-rises", "inf", ["--md-rises is inf, expected a count"]),
+    ("--md-rises", "-0.001", ["--md-rises is -0.001, expected a count"]),
+    ("--mr-toggles", "", ["--mr-toggles is '', not a number"]),
+])
+def test_garbled_count(tmp_path, capsys, option, value, words):
+    refused(capsys, words, CENSUS, "--run", run_folder(tmp_path, "census_energy_figures.txt"), "--corner", "tt",
+            f"{option}={value}")
+
+
+@pytest.mark.parametrize("figure", ["e_toggle_fJ", "e_a_rise_fJ"])
+def test_negative_select_figure(tmp_path, capsys, figure):
+    refused(capsys, [f"{figure} = -0.001 is negative"], CENSUS, "--run",
+            run_folder(tmp_path, "census_energy_figures.txt"), "--corner", "tt", "--figure", f"{figure}=-0.001",
+            "--mr-toggles", "4", "--md-rises", "2")
+
+
+def test_zero_counts_are_taken(tmp_path, capsys):
+    status, out, _ = estimate(capsys, CENSUS, "--run", run_folder(tmp_path, "census_energy_figures.txt"),
+                              "--corner", "tt", "--mr-toggles", "0", "--md-rises", "0")
+    assert status == 0
+    assert figures_of(out)["toggle_pJ"] == 0
+    assert figures_of(out)["a_rise_pJ"] == 0
 
 
 def test_figures_on_the_command_line(capsys):
