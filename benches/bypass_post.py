@@ -5,22 +5,23 @@ from pathlib import Path
 from waves import BenchError, read_waves
 
 DATA = "bypass.dat"
-LEVEL = 0.1         # share of VDD an output may sit off its final rail
+LEVEL = 0.1         # share of VDD an output may sit off its final rail, or off VSS while quiet
 GUARD = 0.1e-9      # evaluation is judged this long before CE falls
 CHAINS = (1, 3, 7)  # bypassed slices in each chain of the deck
-POINTS = (0, *CHAINS)  # bypassed slices passed, 0 being the adding slice's own outputs
+LONGEST = CHAINS[-1]
 OUTPUTS = ("so", "co")
+PATTERNS = {"both": OUTPUTS, "so": ("so",), "co": ("co",)}  # outputs that switch in each pattern
 EDGES = ("rise", "fall")
 
 
-def net(point, output):
-    """Net of an output at a point, on the chain that ends there, or on the longest chain for point 0."""
-    chain = point or CHAINS[-1]
-    return f"ch{chain}_{output}{point}"
+def net(chain, pattern, output, point):
+    """Net of an output after point bypassed slices, 0 being the adding slice's own output."""
+    return f"ch{chain}_{pattern}_{output}{point}"
 
 
-COLUMNS = {"vdd": "v(vdd)", "ce": "v(ce)", "se": "v(se)",
-           **{net(point, output): f"v({net(point, output)})" for point in POINTS for output in OUTPUTS}}
+NODES = [(chain, pattern, output, point) for chain in CHAINS for pattern in PATTERNS for output in OUTPUTS
+         for point in range(chain + 1)]
+COLUMNS = {"vdd": "v(vdd)", "ce": "v(ce)", "se": "v(se)", **{net(*node): f"v({net(*node)})" for node in NODES}}
 
 
 def read(folder):
@@ -47,6 +48,7 @@ class Schedule:
             raise BenchError(f"CE and SE out of the timer's order: CE rises at {ce_rise * 1e9:.3f} ns, SE at "
                              f"{se_rise * 1e9:.3f} ns, CE falls at {ce_fall * 1e9:.3f} ns, SE at {se_fall * 1e9:.3f} ns")
         self.windows = {"rise": (ce_rise, ce_fall - GUARD), "fall": (ce_fall, waves.time[-1])}
+        self.lead = {"rise": se_rise - ce_rise, "fall": se_fall - ce_fall}  # SE behind CE on each edge
 
 
 # SETTLING
@@ -68,30 +70,54 @@ def settle(waves, name, start, stop, rising):
     return entries[-1] - start
 
 
+def quiet(waves, name):
+    """Refuse an output that should stay low but strays more than LEVEL of VDD off VSS."""
+    least, greatest = waves.span(name, waves.time[0], waves.time[-1])
+    worst = max(greatest, -least) / waves.vdd
+    if worst > LEVEL:
+        raise BenchError(f"{name.upper()} should stay at VSS but reaches {worst:.2f} of VDD off it, more than "
+                         f"{LEVEL:.0%}")
+
+
 def settles(waves):
-    """Settling time of each output at each point, keyed (point, output, edge)."""
+    """Settling time of every switching node, keyed (chain, pattern, output, point, edge), with the schedule."""
     schedule = Schedule(waves)
     found = {}
-    for edge in EDGES:
-        start, stop = schedule.windows[edge]
-        for point in POINTS:
-            for output in OUTPUTS:
-                found[point, output, edge] = settle(waves, net(point, output), start, stop, edge == "rise")
-    return found
+    for chain, pattern, output, point in NODES:
+        name = net(chain, pattern, output, point)
+        if output not in PATTERNS[pattern]:
+            quiet(waves, name)
+            continue
+        for edge in EDGES:
+            start, stop = schedule.windows[edge]
+            found[chain, pattern, output, point, edge] = settle(waves, name, start, stop, edge == "rise")
+    return found, schedule
 
 
-def figures(times):
-    """The later output at each point and edge, the later edge, and each chain's increment per bypassed row."""
+# FIGURES
+
+def figures(times, schedule):
+    """Each chain's last node per pattern and over the patterns, and every node of the longest chains."""
     result = {}
-    for point in POINTS:
-        for edge in EDGES:
-            result[f"t_{edge}{point}"] = max(times[point, output, edge] for output in OUTPUTS)
-        result[f"t_settle{point}"] = max(result[f"t_{edge}{point}"] for edge in EDGES)
     for chain in CHAINS:
-        for edge in EDGES:
-            result[f"tb_{edge}{chain}"] = (result[f"t_{edge}{chain}"] - result[f"t_{edge}0"]) / chain
-        result[f"tb_row{chain}"] = (result[f"t_settle{chain}"] - result["t_settle0"]) / chain
-    result["tb_row"] = max(result[f"tb_row{chain}"] for chain in CHAINS)
+        for pattern, outputs in PATTERNS.items():
+            for edge in EDGES:
+                result[f"t_{edge}{chain}_{pattern}"] = max(times[chain, pattern, output, chain, edge]
+                                                           for output in outputs)
+            result[f"t_settle{chain}_{pattern}"] = max(result[f"t_{edge}{chain}_{pattern}"] for edge in EDGES)
+        for kind in (*EDGES, "settle"):
+            result[f"t_{kind}{chain}"] = max(result[f"t_{kind}{chain}_{pattern}"] for pattern in PATTERNS)
+
+    for point in range(LONGEST + 1):
+        result[f"t_node{point}"] = max(value for (chain, _, _, where, _), value in times.items()
+                                       if chain == LONGEST and where == point)
+
+    # SO evaluates and precharges on SE, so these leave out the CE-to-SE spacing.
+    for edge in EDGES:
+        for point in range(LONGEST + 1):
+            result[f"t_so_{edge}{point}_from_se"] = max(
+                times[LONGEST, pattern, "so", point, edge] for pattern, outputs in PATTERNS.items()
+                if "so" in outputs) - schedule.lead[edge]
     return result
 
 
@@ -106,7 +132,7 @@ def main(argv):
         print("bypass_post: no run folder (SIGNOFF_DIR unset)", file=sys.stderr)
         return 1
     try:
-        result = figures(settles(read(folder)))
+        result = figures(*settles(read(folder)))
     except BenchError as error:
         print(f"bypass_post: {error}", file=sys.stderr)
         return 1

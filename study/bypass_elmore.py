@@ -21,7 +21,7 @@ TOLERANCE = 1.5            # measured over estimated chain delay, either way
 PINS = {"so": ("SI", "SO"), "co": ("CI", "CO")}  # input and output pin of each chain
 SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
-LONGEST = bypass_post.CHAINS[-1]
+LONGEST = bypass_post.LONGEST
 
 StudyError = keeper.StudyError
 
@@ -135,27 +135,27 @@ def elmore(resistance, capacitance, wire, length):
 
 
 # MEASURED DELAY
-# On the longest chain, the chain delay runs from the chain input's 50% crossing to the settling of the
-# far output, the output and edge that set the settling figure.
+# On the seven-row chain of the slowest pattern, the chain delay runs from the chain input's 50% crossing
+# to the settling of the far output, the output and edge that set the settling figure.
 
 def measured(trace):
-    times = bypass_post.settles(trace)
-    (output, edge), settle = max((((output, edge), times[LONGEST, output, edge])
-                                  for output in bypass_post.OUTPUTS for edge in bypass_post.EDGES),
-                                 key=lambda item: item[1])
-    start, stop = bypass_post.Schedule(trace).windows[edge]
-    launch = bypass_post.net(0, output)
+    times, schedule = bypass_post.settles(trace)
+    pattern, output, edge = max(((pattern, output, edge) for pattern, outputs in bypass_post.PATTERNS.items()
+                                 for output in outputs for edge in bypass_post.EDGES),
+                                key=lambda key: times[LONGEST, key[0], key[1], LONGEST, key[2]])
+    start, stop = schedule.windows[edge]
+    launch = bypass_post.net(LONGEST, pattern, output, 0)
     launches = trace.crossings(launch, 0.5, edge == "rise", start, stop)
     if not launches:
         raise StudyError(f"{launch.upper()} never crosses 50% of VDD after the CE {edge}")
-    return output, edge, settle, launches[0] - start
+    return pattern, output, edge, times[LONGEST, pattern, output, LONGEST, edge], launches[0] - start
 
 
 def compare(trace, resistance, capacitance, wire):
-    output, edge, settle, launch = measured(trace)
+    pattern, output, edge, settle, launch = measured(trace)
     tau = elmore(resistance, capacitance, wire, LONGEST)
     estimate = math.log(10) * tau
-    return {"output": output, "edge": edge, "settle": settle, "launch": launch, "tau": tau,
+    return {"pattern": pattern, "output": output, "edge": edge, "settle": settle, "launch": launch, "tau": tau,
             "chain": settle - launch, "estimate": estimate, "ratio": (settle - launch) / estimate}
 
 
@@ -166,7 +166,7 @@ def judge(found):
 
 
 def report(corner, resistance, capacitance, wire, found):
-    name = f"{corner} {bypass_post.net(LONGEST, found['output']).upper()} {found['edge']}"
+    name = f"{corner} {bypass_post.net(LONGEST, found['pattern'], found['output'], LONGEST).upper()} {found['edge']}"
     print(f"{corner} gate_kohm = {resistance * 1e-3:.2f} c_in_fF = {capacitance['in'] * 1e15:.2f} "
           f"c_out_fF = {capacitance['out'] * 1e15:.2f} c_wire_fF = {wire * 1e15:.2f}")
     print(f"{name}: settle_ns = {found['settle'] * 1e9:.3f} launch_ns = {found['launch'] * 1e9:.3f} "
@@ -190,7 +190,7 @@ def main(argv):
         if abs(trace.vdd - corners[options.corner]["vdd"]) > 0.01:
             raise StudyError(f"bypass.dat runs at {trace.vdd:.2f} V, corner {options.corner} at "
                              f"{corners[options.corner]['vdd']} V")
-        output, edge = measured(trace)[:2]
+        output, edge = measured(trace)[1:3]
         wire = wire_capacitance()
         resistance = gate_resistance(options.corner, edge, Path(options.work))
         pins = pin_capacitance(options.netlist, options.corner, output, Path(options.work))

@@ -1,3 +1,4 @@
+import itertools
 import math
 import shutil
 import sys
@@ -22,19 +23,24 @@ RAMP = 1.0 * NS         # an output's full swing
 EDGE = 0.05 * NS
 CE_RISE, SE_RISE, CE_FALL, SE_FALL, STOP = 1 * NS, 2 * NS, 26 * NS, 26.5 * NS, 51 * NS
 PORTS = "SI CI A KI CE SE M MB SO CO KO VDD VSS".split()
-NAMES = ["time", "v(vdd)", "v(ce)", "v(se)"] + [f"v({bypass_post.net(point, output)})"
-                                                for point in bypass_post.POINTS for output in bypass_post.OUTPUTS]
-
-# settling after the CE edge in ns, by point, output and edge
-SETTLE = {
-    (0, "so", "rise"): 3.0, (0, "co", "rise"): 2.5, (0, "so", "fall"): 2.0, (0, "co", "fall"): 2.2,
-    (1, "so", "rise"): 4.5, (1, "co", "rise"): 4.0, (1, "so", "fall"): 3.0, (1, "co", "fall"): 3.3,
-    (3, "so", "rise"): 5.8, (3, "co", "rise"): 5.5, (3, "so", "fall"): 4.0, (3, "co", "fall"): 4.4,
-    (7, "so", "rise"): 6.5, (7, "co", "rise"): 6.2, (7, "so", "fall"): 4.6, (7, "co", "fall"): 5.0,
-}
+NAMES = ["time", *bypass_post.COLUMNS.values()]
+PATTERNS = tuple(bypass_post.PATTERNS)
+LONGEST = bypass_post.LONGEST
+SWITCHING = [(chain, pattern, output, point) for chain, pattern, output, point in bypass_post.NODES
+             if output in bypass_post.PATTERNS[pattern]]
+QUIET = [node for node in bypass_post.NODES if node not in SWITCHING]
 
 
-# SYNTHETIC CHAIN
+def settling(chain, pattern, output, point, edge):
+    """Settling after the CE edge in ns, unequal across every chain, pattern, output, point and edge."""
+    rise = 2.0 + 0.5 * point + 0.1 * chain + {"both": 0.0, "so": 0.3, "co": 0.2}[pattern] + 0.05 * (output == "co")
+    return rise if edge == "rise" else 0.6 * rise
+
+
+SETTLE = {(*node, edge): settling(*node, edge) for node in SWITCHING for edge in bypass_post.EDGES}
+
+
+# SYNTHETIC CHAINS
 
 def line(t, rise, fall):
     """An eval line that crosses 50% at rise and at fall."""
@@ -59,18 +65,18 @@ def output(t, rise, fall, high=1.0, low=0.0):
 
 
 def chain(settle=None, high=None, low=None):
+    """Every column of bypass.dat, high and low keyed by net, settle as SETTLE."""
     settle = {**SETTLE, **(settle or {})}
     high, low = high or {}, low or {}
+    switching = [(bypass_post.net(*node), node) for node in SWITCHING]
     rows = []
     for index in range(int(round(STOP / STEP)) + 1):
         t = index * STEP
-        row = [t, VDD, line(t, CE_RISE, CE_FALL), line(t, SE_RISE, SE_FALL)]
-        for point in bypass_post.POINTS:
-            for name in bypass_post.OUTPUTS:
-                key = bypass_post.net(point, name)
-                row.append(output(t, settle[point, name, "rise"], settle[point, name, "fall"],
-                                  high.get(key, 1.0), low.get(key, 0.0)))
-        rows.append(row)
+        values = {"v(vdd)": VDD, "v(ce)": line(t, CE_RISE, CE_FALL), "v(se)": line(t, SE_RISE, SE_FALL)}
+        for name, node in switching:
+            values[f"v({name})"] = output(t, settle[(*node, "rise")], settle[(*node, "fall")],
+                                          high.get(name, 1.0), low.get(name, 0.0))
+        rows.append([t] + [values.get(column, 0.0) for column in NAMES[1:]])
     return rows
 
 
@@ -111,100 +117,156 @@ def refused(tmp_path, capsys, rows, message):
     assert captured.out == ""
 
 
+def last(chain_length, pattern, edge, settle=SETTLE):
+    return max(settle[chain_length, pattern, output, chain_length, edge] for output in bypass_post.PATTERNS[pattern])
+
+
 # NORMAL OPERATION
 
 def test_ideal_chains(tmp_path, capsys):
     status, figures, _ = run(tmp_path, capsys, chain())
     assert status == 0
-    for point in bypass_post.POINTS:
+    for length in bypass_post.CHAINS:
         for edge in bypass_post.EDGES:
-            later = max(SETTLE[point, name, edge] for name in bypass_post.OUTPUTS)
-            assert figures[f"t_{edge}{point}_ns"] == pytest.approx(later, abs=0.005)
-    assert figures["t_settle0_ns"] == pytest.approx(3.0, abs=0.005)
-    assert figures["t_settle7_ns"] == pytest.approx(6.5, abs=0.005)
-    assert figures["tb_rise1_ns"] == pytest.approx(4.5 - 3.0, abs=0.005)
-    assert figures["tb_fall3_ns"] == pytest.approx((4.4 - 2.2) / 3, abs=0.005)
-    assert figures["tb_row1_ns"] == pytest.approx(4.5 - 3.0, abs=0.005)
-    assert figures["tb_row3_ns"] == pytest.approx((5.8 - 3.0) / 3, abs=0.005)
-    assert figures["tb_row7_ns"] == pytest.approx((6.5 - 3.0) / 7, abs=0.005)
-    assert figures["tb_row_ns"] == figures["tb_row1_ns"]
+            for pattern in PATTERNS:
+                expected = last(length, pattern, edge)
+                assert figures[f"t_{edge}{length}_{pattern}_ns"] == pytest.approx(expected, abs=0.005)
+            worst = max(last(length, pattern, edge) for pattern in PATTERNS)
+            assert figures[f"t_{edge}{length}_ns"] == pytest.approx(worst, abs=0.005)
+    assert figures["t_settle7_so_ns"] == pytest.approx(2.0 + 3.5 + 0.7 + 0.3, abs=0.005)
+    assert figures["t_settle7_ns"] == figures["t_settle7_so_ns"]
+    for point in range(LONGEST + 1):
+        assert figures[f"t_node{point}_ns"] == pytest.approx(2.0 + 0.5 * point + 0.7 + 0.3, abs=0.005)
+        assert figures[f"t_so_rise{point}_from_se_ns"] == pytest.approx(1.0 + 0.5 * point + 0.7 + 0.3, abs=0.005)
+        assert figures[f"t_so_fall{point}_from_se_ns"] == pytest.approx(0.6 * (2.0 + 0.5 * point + 1.0) - 0.5,
+                                                                        abs=0.005)
+    assert not any(name.startswith("tb_") for name in figures)
 
 
-# LATER OUTPUT AND LATER EDGE, IN BOTH ORDERS
+# WORST PATTERN, LATER OUTPUT AND LATER EDGE, IN EVERY ORDER
 
-@pytest.mark.parametrize("point", bypass_post.POINTS)
+# The named pattern is made the slowest and the other two unequal below it, in both orders.
+@pytest.mark.parametrize("length", bypass_post.CHAINS)
+@pytest.mark.parametrize("edge", bypass_post.EDGES)
+@pytest.mark.parametrize("order", list(itertools.permutations(PATTERNS)))
+def test_worst_pattern(tmp_path, capsys, length, edge, order):
+    times = dict(zip(order, (16.0, 15.0, 14.0)))
+    settle = {(length, pattern, bypass_post.PATTERNS[pattern][0], length, edge): value
+              for pattern, value in times.items()}
+    status, figures, _ = run(tmp_path, capsys, chain(settle))
+    assert status == 0
+    for pattern, value in times.items():
+        assert figures[f"t_{edge}{length}_{pattern}_ns"] == pytest.approx(value, abs=0.005)
+        assert figures[f"t_settle{length}_{pattern}_ns"] == pytest.approx(value, abs=0.005)
+    assert figures[f"t_{edge}{length}_ns"] == pytest.approx(16.0, abs=0.005)
+    assert figures[f"t_settle{length}_ns"] == pytest.approx(16.0, abs=0.005)
+
+
+@pytest.mark.parametrize("length", bypass_post.CHAINS)
 @pytest.mark.parametrize("edge", bypass_post.EDGES)
 @pytest.mark.parametrize("so, co", [(9.0, 8.0), (8.0, 9.0)])
-def test_later_output(tmp_path, capsys, point, edge, so, co):
-    status, figures, _ = run(tmp_path, capsys, chain({(point, "so", edge): so, (point, "co", edge): co}))
+def test_later_output(tmp_path, capsys, length, edge, so, co):
+    settle = {(length, "both", "so", length, edge): so, (length, "both", "co", length, edge): co}
+    status, figures, _ = run(tmp_path, capsys, chain(settle))
     assert status == 0
-    assert figures[f"t_{edge}{point}_ns"] == pytest.approx(9.0, abs=0.005)
+    assert figures[f"t_{edge}{length}_both_ns"] == pytest.approx(9.0, abs=0.005)
+    assert figures[f"t_{edge}{length}_ns"] == pytest.approx(9.0, abs=0.005)
 
 
-@pytest.mark.parametrize("rise, fall, later", [(9.0, 8.0, 9.0), (8.0, 9.0, 9.0)])
-def test_later_edge(tmp_path, capsys, rise, fall, later):
-    status, figures, _ = run(tmp_path, capsys, chain({(7, "co", "rise"): rise, (7, "so", "fall"): fall}))
+@pytest.mark.parametrize("rise, fall", [(9.0, 8.0), (8.0, 9.0)])
+def test_later_edge(tmp_path, capsys, rise, fall):
+    settle = {(7, "co", "co", 7, "rise"): rise, (7, "so", "so", 7, "fall"): fall}
+    status, figures, _ = run(tmp_path, capsys, chain(settle))
     assert status == 0
     assert figures["t_rise7_ns"] == pytest.approx(rise, abs=0.005)
     assert figures["t_fall7_ns"] == pytest.approx(fall, abs=0.005)
-    assert figures["t_settle7_ns"] == pytest.approx(later, abs=0.005)
-
-
-# Each chain in turn is made the slowest per row, so the worst must follow it and every other chain must
-# keep its own figure.
-@pytest.mark.parametrize("slowest, settle", [(1, 5.0), (3, 9.0), (7, 16.0)])
-def test_slowest_chain_per_row(tmp_path, capsys, slowest, settle):
-    status, figures, _ = run(tmp_path, capsys, chain({(1, "so", "rise"): 4.0, (slowest, "so", "rise"): settle}))
-    assert status == 0
-    expected = {1: 4.0, 3: 5.8, 7: 6.5, slowest: settle}
-    for length in bypass_post.CHAINS:
-        assert figures[f"t_settle{length}_ns"] == pytest.approx(expected[length], abs=0.005)
-        assert figures[f"tb_row{length}_ns"] == pytest.approx((expected[length] - 3.0) / length, abs=0.005)
-    assert figures["tb_row_ns"] == figures[f"tb_row{slowest}_ns"]
-    assert all(figures["tb_row_ns"] > figures[f"tb_row{length}_ns"] for length in bypass_post.CHAINS
-               if length != slowest)
-
-
-# the adding slice's own outputs set every increment
-def test_adding_slice_sets_increments(tmp_path, capsys):
-    status, figures, _ = run(tmp_path, capsys, chain({(0, "so", "rise"): 4.0, (0, "co", "fall"): 3.0}))
-    assert status == 0
-    assert figures["t_settle0_ns"] == pytest.approx(4.0, abs=0.005)
-    assert figures["tb_rise7_ns"] == pytest.approx((6.5 - 4.0) / 7, abs=0.005)
-    assert figures["tb_fall7_ns"] == pytest.approx((5.0 - 3.0) / 7, abs=0.005)
-    assert figures["tb_row1_ns"] == pytest.approx(4.5 - 4.0, abs=0.005)
-
-
-# A chain that settles before the adding slice of the longest chain gives a negative increment, which
-# is printed as measured.
-def test_negative_increment(tmp_path, capsys):
-    early = {(1, "so", "rise"): 2.0, (1, "co", "rise"): 1.8, (1, "so", "fall"): 1.5, (1, "co", "fall"): 1.6}
-    status, figures, _ = run(tmp_path, capsys, chain(early))
-    assert status == 0
-    assert figures["tb_row1_ns"] == pytest.approx(2.0 - 3.0, abs=0.005)
-    assert figures["tb_row_ns"] == figures["tb_row3_ns"]
+    assert figures["t_settle7_ns"] == pytest.approx(max(rise, fall), abs=0.005)
 
 
 # the output leaves the band once and comes back, so the later entry counts
 def test_last_entry_counts(tmp_path, capsys):
-    rows = override(chain(), "v(ch7_so7)", CE_RISE + 9 * NS, CE_RISE + 10 * NS, 0.85)
+    rows = override(chain(), "v(ch7_both_so7)", CE_RISE + 9 * NS, CE_RISE + 10 * NS, 0.85)
     status, figures, _ = run(tmp_path, capsys, rows)
     assert status == 0
-    assert figures["t_rise7_ns"] == pytest.approx(10.0, abs=STEP / NS)
+    assert figures["t_rise7_both_ns"] == pytest.approx(10.0, abs=STEP / NS)
 
 
-# FINAL LEVEL JUST INSIDE AND JUST PAST 10% OF THE RAIL
+# NODES OF THE SEVEN-ROW CHAINS
 
-@pytest.mark.parametrize("level, name, share, figure, settled, message", [
-    ("high", "ch7_so7", 0.91, "t_rise7_ns", 6.5, None),
-    ("high", "ch7_so7", 0.89, None, None, "CH7_SO7 ends at 0.89 of VDD after the CE rise, not within 10% of VDD"),
-    ("low", "ch7_co7", 0.09, "t_fall7_ns", 5.0, None),
-    ("low", "ch7_co7", 0.11, None, None, "CH7_CO7 ends at 0.11 of VDD after the CE fall, not within 10% of VSS"),
-    ("high", "ch1_co1", 0.89, None, None, "CH1_CO1 ends at 0.89 of VDD after the CE rise"),
-    ("low", "ch3_so3", 0.11, None, None, "CH3_SO3 ends at 0.11 of VDD after the CE fall"),
-    ("high", "ch7_co0", 0.89, None, None, "CH7_CO0 ends at 0.89 of VDD after the CE rise"),
+# The named node of the seven-row chains is made the slowest in one pattern, output and edge, with a
+# second one below it, in both orders. The same node of a shorter chain must not count.
+@pytest.mark.parametrize("point", [0, 3, 7])
+@pytest.mark.parametrize("first, second", [
+    (("so", "so", "rise"), ("co", "co", "fall")),
+    (("co", "co", "fall"), ("so", "so", "rise")),
+    (("both", "co", "rise"), ("both", "so", "rise")),
+    (("both", "so", "fall"), ("co", "co", "rise")),
 ])
-def test_final_level(tmp_path, capsys, level, name, share, figure, settled, message):
+def test_node_worst(tmp_path, capsys, point, first, second):
+    (pattern, output, edge), (other, other_output, other_edge) = first, second
+    settle = {(LONGEST, pattern, output, point, edge): 15.0, (LONGEST, other, other_output, point, other_edge): 14.0,
+              (3, pattern, output, min(point, 3), edge): 20.0}
+    status, figures, _ = run(tmp_path, capsys, chain(settle))
+    assert status == 0
+    assert figures[f"t_node{point}_ns"] == pytest.approx(15.0, abs=0.005)
+
+
+# Only the patterns in which SO switches count, and SE leads by 1 ns on the rise and 0.5 ns on the fall.
+@pytest.mark.parametrize("edge, lead", [("rise", 1.0), ("fall", 0.5)])
+@pytest.mark.parametrize("so, both", [(9.0, 8.0), (8.0, 9.0)])
+def test_so_from_se(tmp_path, capsys, edge, lead, so, both):
+    settle = {(LONGEST, "so", "so", 4, edge): so, (LONGEST, "both", "so", 4, edge): both,
+              (LONGEST, "co", "co", 4, edge): 12.0}
+    status, figures, _ = run(tmp_path, capsys, chain(settle))
+    assert status == 0
+    assert figures[f"t_so_{edge}4_from_se_ns"] == pytest.approx(9.0 - lead, abs=0.005)
+    assert figures["t_node4_ns"] == pytest.approx(12.0, abs=0.005)
+
+
+# QUIET OUTPUTS JUST INSIDE AND JUST PAST 10% OF VDD
+
+@pytest.mark.parametrize("name, share, passes", [
+    ("ch7_so_co7", 0.09, True),
+    ("ch7_so_co7", 0.11, False),
+    ("ch7_co_so3", -0.09, True),
+    ("ch7_co_so3", -0.11, False),
+    ("ch1_co_so0", 0.11, False),
+    ("ch3_so_co2", 0.11, False),
+])
+def test_quiet_output(tmp_path, capsys, name, share, passes):
+    rows = override(chain(), f"v({name})", CE_RISE + 3 * NS, CE_RISE + 4 * NS, share)
+    status, figures, captured = run(tmp_path, capsys, rows)
+    if passes:
+        assert status == 0
+        assert figures["t_settle7_ns"] == pytest.approx(6.5, abs=0.005)
+    else:
+        assert status == 1
+        assert f"{name.upper()} should stay at VSS but reaches 0.11 of VDD off it, more than 10%" in captured.err
+        assert captured.out == ""
+
+
+# a quiet output that rises with its neighbour, as a chain with the wrong pattern would
+def test_quiet_output_switching(tmp_path, capsys):
+    rows = chain()
+    column, source = NAMES.index("v(ch7_co_so7)"), NAMES.index("v(ch7_co_co7)")
+    for row in rows:
+        row[column] = row[source]
+    refused(tmp_path, capsys, rows, "CH7_CO_SO7 should stay at VSS but reaches 1.00 of VDD")
+
+
+# NODES JUST INSIDE AND JUST PAST THE SETTLING BAND
+
+@pytest.mark.parametrize("level, name, share, message", [
+    ("high", "ch7_so_so7", 0.91, None),
+    ("high", "ch7_so_so7", 0.89, "CH7_SO_SO7 ends at 0.89 of VDD after the CE rise, not within 10% of VDD"),
+    ("low", "ch7_co_co7", 0.09, None),
+    ("low", "ch7_co_co7", 0.11, "CH7_CO_CO7 ends at 0.11 of VDD after the CE fall, not within 10% of VSS"),
+    ("high", "ch7_both_co3", 0.91, None),
+    ("high", "ch7_both_co3", 0.89, "CH7_BOTH_CO3 ends at 0.89 of VDD after the CE rise"),
+    ("low", "ch3_so_so1", 0.11, "CH3_SO_SO1 ends at 0.11 of VDD after the CE fall"),
+    ("high", "ch1_co_co0", 0.89, "CH1_CO_CO0 ends at 0.89 of VDD after the CE rise"),
+])
+def test_final_level(tmp_path, capsys, level, name, share, message):
     status, figures, captured = run(tmp_path, capsys, chain(**{level: {name: share}}))
     if message:
         assert status == 1
@@ -212,7 +274,16 @@ def test_final_level(tmp_path, capsys, level, name, share, figure, settled, mess
         assert captured.out == ""
     else:
         assert status == 0
-        assert figures[figure] == pytest.approx(settled, abs=0.01)
+        assert figures["t_settle7_ns"] == pytest.approx(6.5, abs=0.005)
+
+
+# A dip of an inner node after it has settled moves its settling only when it leaves the band.
+@pytest.mark.parametrize("share, settled", [(0.91, 2.0 + 1.5 + 0.7 + 0.3), (0.89, 10.0)])
+def test_inner_node_dip(tmp_path, capsys, share, settled):
+    rows = override(chain(), "v(ch7_so_so3)", CE_RISE + 9 * NS, CE_RISE + 10 * NS, share)
+    status, figures, _ = run(tmp_path, capsys, rows)
+    assert status == 0
+    assert figures["t_node3_ns"] == pytest.approx(settled, abs=STEP / NS)
 
 
 # Evaluation is judged up to GUARD before the CE fall. The synthetic output is at 90% when it settles
@@ -220,26 +291,26 @@ def test_final_level(tmp_path, capsys, level, name, share, figure, settled, mess
 @pytest.mark.parametrize("before, passes", [(0.15, True), (0.05, False)])
 def test_settling_against_guard(tmp_path, capsys, before, passes):
     late = (CE_FALL - CE_RISE) / NS - before
-    status, figures, captured = run(tmp_path, capsys, chain({(3, "co", "rise"): late}))
+    status, figures, captured = run(tmp_path, capsys, chain({(3, "co", "co", 3, "rise"): late}))
     if passes:
         assert status == 0
-        assert figures["t_rise3_ns"] == pytest.approx(late, abs=0.005)
+        assert figures["t_rise3_co_ns"] == pytest.approx(late, abs=0.005)
     else:
         assert status == 1
-        assert "CH3_CO3 ends at 0.85 of VDD after the CE rise" in captured.err
+        assert "CH3_CO_CO3 ends at 0.85 of VDD after the CE rise" in captured.err
         assert captured.out == ""
 
 
 # EDGES THAT MUST BE THERE
 
 def test_output_high_before_evaluation(tmp_path, capsys):
-    rows = override(chain(), "v(ch1_co1)", 0.0, CE_RISE + 0.5 * NS, 1.0)
-    refused(tmp_path, capsys, rows, "CH1_CO1 already at 1.00 of VDD at the CE rise")
+    rows = override(chain(), "v(ch1_both_co1)", 0.0, CE_RISE + 0.5 * NS, 1.0)
+    refused(tmp_path, capsys, rows, "CH1_BOTH_CO1 already at 1.00 of VDD at the CE rise")
 
 
 def test_output_low_before_precharge(tmp_path, capsys):
-    rows = override(chain(), "v(ch3_so3)", CE_FALL - 0.05 * NS, CE_FALL + 0.5 * NS, 0.0)
-    refused(tmp_path, capsys, rows, "CH3_SO3 already at 0.00 of VDD at the CE fall")
+    rows = override(chain(), "v(ch3_so_so3)", CE_FALL - 0.05 * NS, CE_FALL + 0.5 * NS, 0.0)
+    refused(tmp_path, capsys, rows, "CH3_SO_SO3 already at 0.00 of VDD at the CE fall")
 
 
 def test_se_falling_first(tmp_path, capsys):
@@ -281,8 +352,8 @@ def test_no_run_folder(monkeypatch, capsys):
     ("bypass_empty.dat", "holds no waveform"),
     ("bypass_header_only.dat", "holds no waveform"),
     ("bypass_garbled.dat", "line 4 is not numeric"),
-    ("bypass_nan.dat", "line 3 has nan in v(ch7_so7)"),
-    ("bypass_missing_column.dat", "no column v(ch7_co7)"),
+    ("bypass_nan.dat", "line 3 has nan in v(ch7_so_so7)"),
+    ("bypass_missing_column.dat", "no column v(ch7_co_co7)"),
 ])
 def test_broken_file(tmp_path, capsys, case, message):
     shutil.copy(CASES / case, tmp_path / bypass_post.DATA)
@@ -292,18 +363,38 @@ def test_broken_file(tmp_path, capsys, case, message):
     assert captured.out == ""
 
 
+@pytest.mark.parametrize("name", ["v(ch3_both_co3)", "v(ch7_co_so5)"])
 @pytest.mark.parametrize("value", [math.nan, math.inf])
-def test_non_finite_output(tmp_path, capsys, value):
+def test_non_finite_output(tmp_path, capsys, name, value):
     rows = chain()
-    rows[100][NAMES.index("v(ch3_co3)")] = value
-    refused(tmp_path, capsys, rows, "in v(ch3_co3)")
+    rows[100][NAMES.index(name)] = value
+    refused(tmp_path, capsys, rows, f"in {name}")
+
+
+# an inner node left out of the file
+def test_inner_node_missing(tmp_path, capsys):
+    column = NAMES.index("v(ch7_so_co4)")
+    names = NAMES[:column] + NAMES[column + 1:]
+    rows = [row[:column] + row[column + 1:] for row in chain()]
+    lines = [" ".join(names)] + [" ".join(f"{value:.7e}" for value in row) for row in rows]
+    (tmp_path / bypass_post.DATA).write_text("\n".join(lines) + "\n")
+    assert bypass_post.main(["bypass_post", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "no column v(ch7_so_co4)" in captured.err
+    assert captured.out == ""
 
 
 # DECK AGAINST THE POST-PROCESSOR
 
 def read_deck():
     slices, wires, probes = [], set(), []
+    lines = []
     for text in (ROOT / "benches" / "bypass.sp").read_text().splitlines():
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    for text in lines:
         fields = text.split()
         if fields[:1] and fields[0].startswith("X") and fields[-1] == "elv_bkfa":
             slices.append(dict(zip(PORTS, fields[1:-1])))
@@ -315,7 +406,7 @@ def read_deck():
 
 
 def driving(slices, net):
-    found = [pins for pins in slices if net in (pins["SO"], pins["CO"])]
+    found = [pins for pins in slices if net in (pins["SO"], pins["CO"], pins["KO"])]
     assert len(found) == 1, f"{net} has {len(found)} drivers"
     return found[0]
 
@@ -324,16 +415,20 @@ def loading(slices, net):
     return [pins for pins in slices if net in (pins["SI"], pins["CI"])]
 
 
-# Each measured net must sit behind exactly as many bypassed slices as its point says, on a link with
-# the wire capacitance, and ahead of the loading slice alone, or ahead of the rest of the longest chain
-# for the adding slice's own outputs.
-@pytest.mark.parametrize("point", bypass_post.POINTS)
-@pytest.mark.parametrize("output", bypass_post.OUTPUTS)
-def test_deck_measures_each_point(point, output):
-    slices, wires, probes = read_deck()
-    net = bypass_post.net(point, output)
+def test_deck_writes_every_node():
+    _, _, probes = read_deck()
+    assert sorted(probes) == sorted(bypass_post.COLUMNS.values())
+
+
+# Each node must sit behind exactly as many bypassed slices as its point says, on a link with the wire
+# capacitance, after an adding slice with the inputs of its pattern, and ahead of the rest of its own
+# chain and one loading slice.
+@pytest.mark.parametrize("node", bypass_post.NODES, ids=lambda node: bypass_post.net(*node))
+def test_deck_measures_each_node(node):
+    slices, wires, _ = read_deck()
+    length, pattern, output, point = node
+    net = bypass_post.net(*node)
     into, out_of = ("SI", "SO") if output == "so" else ("CI", "CO")
-    assert f"v({net})" in probes
     assert net in wires
 
     passed, pins = 0, driving(slices, net)
@@ -341,20 +436,25 @@ def test_deck_measures_each_point(point, output):
         passed += 1
         pins = driving(slices, pins[into])
     assert passed == point
-    assert (pins["M"], pins["CE"], pins["SE"]) == ("vdd", "ce", "se")
+    assert (pins["M"], pins["CE"], pins["SE"], pins["A"]) == ("vdd", "ce", "se", "0")
+    assert pins["SI"] == ("0" if pattern == "co" else "vdd")
+    assert pins["CI"] == "0"
+    if pattern == "so":
+        assert pins["KI"] == "0"
+    else:
+        neighbour = driving(slices, pins["KI"])
+        assert (neighbour["SI"], neighbour["CI"], neighbour["M"], neighbour["CE"]) == ("vdd", "vdd", "vdd", "ce")
 
     following, current = 0, net
     while True:
         taken = loading(slices, current)
         assert len(taken) == 1 and taken[0]["M"] == "0"
+        following += 1
         current = taken[0][out_of]
         if not loading(slices, current):
             break
-        following += 1
-    assert following == (bypass_post.CHAINS[-1] if point == 0 else 0)
+    assert following == length - point + 1
 
-
-# ELMORE ESTIMATE
 
 def test_ladder():
     capacitance = {"in": 3.0, "out": 1.0}
@@ -377,26 +477,37 @@ def test_resistance_of_two_resistors(monkeypatch, tmp_path, edge):
     assert found == pytest.approx(ohms / 2, rel=0.005)
 
 
-@pytest.mark.parametrize("so, co, output", [(7.0, 6.0, "so"), (6.0, 7.0, "co")])
-def test_measured_picks_the_settling_output(so, co, output):
-    found = bypass_elmore.measured(trace(chain({(7, "so", "rise"): so, (7, "co", "rise"): co})))
-    launch = SETTLE[0, output, "rise"] * NS - 0.4 * RAMP
-    assert found[:2] == (output, "rise")
-    assert found[2] == pytest.approx(7.0 * NS, abs=5e-12)
-    assert found[3] == pytest.approx(launch, abs=5e-12)
+def launch(pattern, output, edge):
+    return SETTLE[LONGEST, pattern, output, 0, edge] * NS - 0.4 * RAMP
 
 
-def test_measured_picks_the_later_edge():
-    found = bypass_elmore.measured(trace(chain({(7, "co", "fall"): 8.0})))
-    assert found[:2] == ("co", "fall")
-    assert found[3] == pytest.approx(SETTLE[0, "co", "fall"] * NS - 0.4 * RAMP, abs=5e-12)
+# The named pattern and output of the seven-row chains is made the slowest, with the others unequal below it.
+@pytest.mark.parametrize("slowest", [("so", "so"), ("co", "co"), ("both", "so"), ("both", "co")])
+def test_measured_picks_the_worst_pattern(slowest):
+    keys = [("so", "so"), ("co", "co"), ("both", "so"), ("both", "co")]
+    keys.remove(slowest)
+    settle = {(LONGEST, *slowest, LONGEST, "rise"): 12.0}
+    settle.update({(LONGEST, *key, LONGEST, "rise"): 11.0 - 0.5 * index for index, key in enumerate(keys)})
+    found = bypass_elmore.measured(trace(chain(settle)))
+    assert found[:3] == (*slowest, "rise")
+    assert found[3] == pytest.approx(12.0 * NS, abs=5e-12)
+    assert found[4] == pytest.approx(launch(*slowest, "rise"), abs=5e-12)
+
+
+@pytest.mark.parametrize("rise, fall, edge", [(9.0, 8.0, "rise"), (8.0, 9.0, "fall")])
+def test_measured_picks_the_later_edge(rise, fall, edge):
+    settle = {(LONGEST, "co", "co", LONGEST, "rise"): rise, (LONGEST, "co", "co", LONGEST, "fall"): fall}
+    found = bypass_elmore.measured(trace(chain(settle)))
+    assert found[:3] == ("co", "co", edge)
+    assert found[4] == pytest.approx(launch("co", "co", edge), abs=5e-12)
 
 
 def test_ratio_of_chain_to_estimate():
     capacitance = {"in": 7e-15, "out": 2e-15}
     tau = bypass_elmore.elmore(10e3, capacitance, 0.5e-15, 7)
     found = bypass_elmore.compare(trace(chain()), 10e3, capacitance, 0.5e-15)
-    chain_delay = 6.5 * NS - (SETTLE[0, "so", "rise"] * NS - 0.4 * RAMP)
+    chain_delay = 6.5 * NS - launch("so", "so", "rise")
+    assert (found["pattern"], found["output"], found["edge"]) == ("so", "so", "rise")
     assert found["tau"] == pytest.approx(tau)
     assert found["ratio"] == pytest.approx(chain_delay / (math.log(10) * tau), rel=1e-3)
 
