@@ -256,3 +256,104 @@ of VDD at tt, 84.0% at ss and 87.0% at sf_cold, far above the inverter trip poin
      - Low
      - Timed again on clean clones with the three corners.
      - doc/ci_budget.md.
+
+Reading of the second elv_bkfa layout
+-------------------------------------
+
+The second layout of elv_bkfa changed the template that every later slice and the tiler are drawn to
+(the bit pitch, the Metal2 tracks, a Metal2 track over the VDD rail and the Metal3 pins), and it came
+with the slice energy and bypass chain benches and the 8x8 estimate. One reader who had no part in that
+work read the template, the generator, the benches, the estimate and doc/energy.md, and ran decks of
+their own on the extracted slices of both layouts. The reader found every doc figure of the second
+layout and the energy accounting along a chain sound, and showed the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The bypass chains raised SO and CO together, so the 3 fF between SI and CI inside each dormant
+       slice carried no charge. The 8x8's only seven-row run is row 0 adding with rows 1 to 7 dormant
+       (MD=0x80, MR=0x01), which carries SO alone, and the reader's deck gave 13.98 ns at ss against
+       the bench's 10.19 ns.
+     - High
+     - The bench runs every chain with SO alone, CO alone and both, and keeps the worst.
+     - The bypass bench at every corner and tests/test_bypass.py.
+   * - 27
+     - Tb sized for seven rows fails the locked ts and tb rows, which judge each row's own outputs.
+       On a pass-gate ladder the adding row's outputs settle only when the rows below are charged. At
+       ss, with Tc + Ts = 2.5 ns and Tb = 1.22 ns, MD=8 with MR=1 in the 4x4 gives a ts margin of
+       -1.06, and MD=0x80 with MR=0x01 in the 8x8 gives -1.96. Meeting the rows with the ladder needs
+       Ts of 4.94 ns and Tb of 3.45 ns at ss.
+     - High
+     - The decision is withdrawn. The 8x8 needs a restoring bypass, or a ladder cut into short runs,
+       and its energy per pulse has to be measured against the latency it saves. That slice change
+       is not built in this issue.
+     - Open (``aim:bkfa:restoring_bypass``). Spec rows ts and tb of mul4 and mul8, with MD=8, MR=1
+       and MD=0x80, MR=0x01 added to their pair lists.
+   * - 28
+     - The pass-gate ladder slows less from tt to ss than a delay set by a long nMOS (about 0.62 and
+       0.48 times the ss figure at tt), so a Tb with 10% margin at ss can be short at tt and sf_cold.
+     - High
+     - elv_rowtmr sizes Tb at every signed corner against the measured ladder, or builds it from a
+       replica of the pass path.
+     - Open until elv_rowtmr exists (``unbuilt:cell:elv_rowtmr``), then spec tb at every corner.
+   * - 29
+     - The bypass bench wrote only node 0 and the last node of each chain, and its SO times include
+       the deck's fixed 1 ns from CE to SE, so the per-row times that tb judges cannot be read.
+     - Medium
+     - Every node is written. The seven-row chain prints each node's settling, and SO also from the
+       SE rise.
+     - The bypass bench and tests/test_bypass.py.
+   * - 30
+     - The estimate left out M and MB. With the two tracks 0.48 um apart they couple 2.82 fF per
+       slice and swing in opposite directions on every change of an MR bit, about 16 fJ per slice
+       and 0.5 pJ per product for independent random operands.
+     - High
+     - The slice bench measures a toggle of M and MB, and the estimate takes the MR bit changes per
+       product as an input.
+     - The bkfa_energy bench, tests/test_bkfa_energy.py and tests/test_energy_estimate.py.
+   * - 31
+     - The estimate left out the A inputs, about 5.6 fJ per slice for each rising MD bit.
+     - Medium
+     - The slice bench measures a rise of A, and the estimate takes the rising MD bits per product as
+       an input.
+     - The bkfa_energy bench and tests/test_energy_estimate.py.
+   * - 32
+     - Nothing checked the Metal2 row tracks or the edge clearances, so a slice with Metal2 within
+       0.10 um of its VDD edge would pass its own DRC and fail only in elv_mul4.
+     - Medium
+     - check_row_tracks checks M, MB, CE and SE and keeps every other piece of Metal2 0.105 from all
+       four edges, KO and KI on the carry track excepted.
+     - cells_template in ctest (one grid inside and at each limit).
+   * - 33
+     - The template reserved no routes for the tiler: the vectors that run down over the timers,
+       VDD straps over the track above the VDD rail, and the place of the LSB slice's KI tie.
+     - Low
+     - doc/template.md lists the keep-outs. The place of the KI tie is settled with the tiler.
+     - DRC and LVS of elv_mul4 (``unbuilt:array:elv_mul4``).
+   * - 34
+     - No check covers the falling edge of the static ladder before the next product, which at ss
+       takes 5.8 ns over seven rows.
+     - Low
+     - None in the slice. The mul8 pair list gets MD=0x80, MR=0x01 followed by MD=0x80, MR=0x80
+       straight after DONE falls.
+     - Open (``unbuilt:mul8:products``).
+   * - 35
+     - CE couples 2.08 fF per slice onto MB, which holds off the nMOS pass devices of both muxes in
+       an adding row. No bench sees it, because every bench drives MB from its own buffer.
+     - Low
+     - None in the slice. The row bench drives MB from the timer and watches SO on the CE rise.
+     - Open (``elvimo:spec:row_tc``, the row bench).
+   * - 36
+     - doc/energy.md said the row and mul4 benches check Tb through tb and row_tc, and gave the
+       input capacitance as 8 to 10 fF. doc/template.md put the track over the VDD rail 0.105 from
+       the edge.
+     - Low
+     - Corrected (the input is about 8 fF, the track edge 0.11 from the cell edge).
+     - doc/energy.md and doc/template.md.
