@@ -1,10 +1,9 @@
-import os
 import sys
 from bisect import bisect_left, bisect_right
 from pathlib import Path
 
 import bkfa_post
-from waves import BenchError, read_waves
+from waves import BenchError, read_waves, run_post
 
 DATA = "bkfa_energy.dat"
 LEVEL = 0.1         # share of VDD a settled node may sit off its rail
@@ -304,19 +303,13 @@ def figures(cycles, pulses, toggles, a_pulses):
     return found
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("bkfa_energy_post: no run folder (SIGNOFF_DIR unset)", file=sys.stderr)
-        return 1
-    try:
-        found = figures(*measure(read(folder)))
-    except BenchError as error:
-        print(f"bkfa_energy_post: {error}", file=sys.stderr)
-        return 1
+def report(found):
     for name, value in found:
         print(f"{name} = {value * 1e15:.3f}")
-    return 0
+
+
+def main(argv):
+    return run_post(argv, "bkfa_energy_post", lambda folder: figures(*measure(read(folder))), report)
 
 
 if __name__ == "__main__":

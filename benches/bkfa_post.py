@@ -1,8 +1,7 @@
-import os
 import sys
 from pathlib import Path
 
-from waves import BenchError, read_waves
+from waves import BenchError, read_waves, run_post
 
 DATA = "bkfa.dat"
 LEVEL = 0.1         # share of VDD an output may sit off its rail
@@ -192,17 +191,7 @@ def report(verdict):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("bkfa_post: no run folder (SIGNOFF_DIR unset)", file=sys.stderr)
-        return 1
-    try:
-        verdict = judge(read(folder))
-    except BenchError as error:
-        print(f"bkfa_post: {error}", file=sys.stderr)
-        return 1
-    report(verdict)
-    return 0
+    return run_post(argv, "bkfa_post", lambda folder: judge(read(folder)), report)
 
 
 if __name__ == "__main__":

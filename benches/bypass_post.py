@@ -1,8 +1,7 @@
-import os
 import sys
 from pathlib import Path
 
-from waves import BenchError, read_waves
+from waves import BenchError, read_waves, run_post
 
 DATA = "bypass.dat"
 LEVEL = 0.1         # share of VDD an output may sit off its final rail, or off VSS while quiet
@@ -127,17 +126,7 @@ def report(result):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("bypass_post: no run folder (SIGNOFF_DIR unset)", file=sys.stderr)
-        return 1
-    try:
-        result = figures(*settles(read(folder)))
-    except BenchError as error:
-        print(f"bypass_post: {error}", file=sys.stderr)
-        return 1
-    report(result)
-    return 0
+    return run_post(argv, "bypass_post", lambda folder: figures(*settles(read(folder))), report)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
 import math
+import os
+import sys
 from bisect import bisect_left, bisect_right
 from pathlib import Path
 
@@ -94,3 +96,20 @@ class Waves:
                 if (start is None or t >= start) and (stop is None or t <= stop):
                     found.append(t)
         return found
+
+
+# POST-PROCESSOR ENTRY
+def run_post(argv, name, measure, report):
+    """Measures the run folder given on the command line or in SIGNOFF_DIR and reports it. A BenchError
+    prints nothing on stdout and exits 1."""
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: no run folder (SIGNOFF_DIR unset)", file=sys.stderr)
+        return 1
+    try:
+        result = measure(folder)
+    except BenchError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    report(result)
+    return 0
