@@ -8,12 +8,13 @@ line.
 
 ## Whole run
 
-Both runs are of commit 41a7764, which signs off elv_bkfa at tt, ss and sf_cold.
+Both runs are of commit da6592c, which signs off elv_bkfa at tt, ss and sf_cold and runs the bkfa,
+bkfa_energy, bypass and model benches at the three corners.
 
 | Run | Wall time | CPU time (user + sys) |
 |---|---|---|
-| 8 cores | 1 min 45 s | 6.7 core-minutes |
-| 2 cores (`taskset -c 0,1`) | 3 min 43 s | 6.9 core-minutes |
+| 8 cores | 4 min 16 s | 14.4 core-minutes |
+| 2 cores (`taskset -c 0,1`) | 7 min 10 s | 13.0 core-minutes |
 
 ## Items
 
@@ -22,18 +23,18 @@ whole.
 
 | Item | 8 cores | 2 cores | Notes |
 |---|---|---|---|
-| compile (geom, model, cells) | 11 s | 17 s | 0.5 core-minutes, a clean build timed apart from CI |
+| compile (geom, model, cells) | 11 s | 17 s | 0.5 core-minutes, a clean build timed apart from CI on commit 41a7764 |
 | cell views, `elv_cells` for elv_bkfa | under 0.01 s | under 0.01 s | budget 5 s for the library |
-| ctest, 19 tests | 3.0 s | 4.6 s | `elv_model check 8` alone takes 0.01 s |
-| pytest, 115 tests | 9.9 s | 9.3 s | |
-| signoff drc | 5 s | 32 s | |
+| ctest, 36 tests | 4.0 s | 7.1 s | `elv_model census 8` and `check 8` take well under a second |
+| pytest, 491 tests | 52.9 s | 61.6 s | tests/test_bypass.py holds 216 of them |
+| signoff drc | 6 s | 40 s | |
 | signoff lvs, pex, lef, original, rebuilt, lock | 1 s or less each | 1 s or less each | |
-| signoff logic | 14 s | 41 s | elv_bkfa at tt, ss and sf_cold |
-| signoff spec | 27 s | 95 s | bkfa bench and model bench, each a 384 ns transient at three corners |
-| signoff faults | 51 s | 96 s | two planted faults, each a copy built and simulated at three corners |
+| signoff logic | 19 s | 42 s | elv_bkfa at tt, ss and sf_cold |
+| signoff spec | 121 s | 236 s | four benches at three corners; the bypass bench alone takes about 75 s of one core a corner, bkfa_energy about 28 s |
+| signoff faults | 62 s | 102 s | two planted faults, each a copy built and simulated at three corners |
 
-The model bench added one ngspice run of the slice for each corner. On 2 cores the six transients of
-the spec check share the two cores, which is most of its 95 s.
+The bypass bench runs nine chains of up to nine slices each, three patterns for each length, and is the
+longest single ngspice run. On 2 cores the twelve transients of the spec check share the two cores.
 
 Characterisation, the mul4 bench and the routed block are not built yet. Their budgets (2
 core-minutes a cell and corner, 30 core-minutes for mul4 at both corners) stand in the architecture
