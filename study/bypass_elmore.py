@@ -183,13 +183,8 @@ def main(argv):
     parser.add_argument("--work", default="build/study/bypass_elmore", help="run folders")
     options = parser.parse_args(argv[1:])
     try:
-        corners = keeper.corners()
-        if options.corner not in corners:
-            raise StudyError(f"no corner {options.corner}")
         trace = bypass_post.read(options.run)
-        if abs(trace.vdd - corners[options.corner]["vdd"]) > 0.01:
-            raise StudyError(f"bypass.dat runs at {trace.vdd:.2f} V, corner {options.corner} at "
-                             f"{corners[options.corner]['vdd']} V")
+        keeper.run_corner(options.corner, trace.vdd, "bypass.dat")
         output, edge = measured(trace)[1:3]
         wire = wire_capacitance()
         resistance = gate_resistance(options.corner, edge, Path(options.work))

@@ -51,6 +51,16 @@ def corners(path=LIMITS):
         raise StudyError(f"cannot read the corners of {path}: {error}")
 
 
+def run_corner(name, vdd, source):
+    """The corner of a bench run, which must have run at that corner's supply."""
+    found = corners()
+    if name not in found:
+        raise StudyError(f"no corner {name}")
+    if abs(vdd - found[name]["vdd"]) > 0.01:
+        raise StudyError(f"{source} runs at {vdd:.2f} V, corner {name} at {found[name]['vdd']} V")
+    return found[name]
+
+
 def header(corner):
     kit = os.environ.get("PDK_ROOT")
     if not kit:

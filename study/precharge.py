@@ -70,13 +70,8 @@ def main(argv):
     parser.add_argument("--work", default="build/study/precharge", help="run folders")
     options = parser.parse_args(argv[1:])
     try:
-        corner = keeper.corners()
-        if options.corner not in corner:
-            raise StudyError(f"no corner {options.corner}")
         trace = waves.read_waves(Path(options.run) / "bkfa.dat", COLUMNS)
-        if abs(trace.vdd - corner[options.corner]["vdd"]) > 0.01:
-            raise StudyError(f"bkfa.dat runs at {trace.vdd:.2f} V, corner {options.corner} at "
-                             f"{corner[options.corner]['vdd']} V")
+        keeper.run_corner(options.corner, trace.vdd, "bkfa.dat")
         found = currents(options.netlist, options.corner, Path(options.work))
         for share, pair, held in zip(SHARES, found["pair"], found["keeper"]):
             print(f"{options.corner} xc = {share * trace.vdd:.2f} V: pair_uA = {1e6 * pair:.2f} "

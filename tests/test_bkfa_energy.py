@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import pytest
 import test_bkfa_post as bench
 
 import bkfa_energy_post as post  # noqa: E402
+from post_runs import PostRun  # noqa: E402
 import waves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -165,49 +165,9 @@ def at(frame, offset):
     return (frame * FRAME) * STEP + offset
 
 
-def override(rows, name, start, stop, share):
-    column = NAMES.index(name)
-    for row in rows:
-        if start <= row[0] < stop:
-            row[column] = share * VDD
-    return rows
-
-
-def write(folder, rows):
-    lines = [" ".join(f"{name:>14}" for name in NAMES)]
-    lines += [" ".join(f"{value:14.7e}" for value in row) for row in rows]
-    (folder / post.DATA).write_text("\n".join(lines) + "\n")
-
-
-def run(tmp_path, capsys, rows):
-    write(tmp_path, rows)
-    status = post.main(["bkfa_energy_post", str(tmp_path)])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return status, figures, captured
-
-
-def passes(tmp_path, capsys, rows):
-    status, figures, captured = run(tmp_path, capsys, rows)
-    assert status == 0, captured.err
-    return figures
-
-
-def refused(tmp_path, capsys, rows, message):
-    status, _, captured = run(tmp_path, capsys, rows)
-    assert status == 1
-    assert message in captured.err
-    assert captured.out == ""
-
-
-def judged(tmp_path, capsys, rows, status, message):
-    if status:
-        refused(tmp_path, capsys, rows, message)
-    else:
-        passes(tmp_path, capsys, rows)
+POST = PostRun(post, NAMES, VDD)
+override, write, run = POST.override, POST.write, POST.run
+passes, refused, judged = POST.passes, POST.refused, POST.judged
 
 
 def fj(charge):
@@ -602,16 +562,11 @@ def test_a_pulse_across_a_toggle_refused(tmp_path, capsys):
 # INPUTS THAT MUST FAIL
 
 def test_missing_file(tmp_path, capsys):
-    assert post.main(["bkfa_energy_post", str(tmp_path)]) == 1
-    captured = capsys.readouterr()
-    assert "cannot read" in captured.err
-    assert captured.out == ""
+    POST.missing_file(tmp_path, capsys)
 
 
 def test_no_run_folder(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert post.main(["bkfa_energy_post"]) == 1
-    assert "SIGNOFF_DIR" in capsys.readouterr().err
+    POST.no_run_folder(monkeypatch, capsys)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -621,11 +576,7 @@ def test_no_run_folder(monkeypatch, capsys):
     ("bkfa_energy_empty.dat", "holds no waveform"),
 ])
 def test_broken_file(tmp_path, capsys, case, message):
-    shutil.copy(CASES / case, tmp_path / post.DATA)
-    assert post.main(["bkfa_energy_post", str(tmp_path)]) == 1
-    captured = capsys.readouterr()
-    assert message in captured.err
-    assert captured.out == ""
+    POST.broken_file(tmp_path, capsys, CASES / case, message)
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf])

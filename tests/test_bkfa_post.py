@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import bkfa_post  # noqa: E402
+from post_runs import PostRun  # noqa: E402
 import waves  # noqa: E402
 
 NS = 1e-9
@@ -106,37 +106,8 @@ def at(slot, offset):
     return slot * SLOT + offset
 
 
-def override(rows, name, start, stop, share):
-    column = NAMES.index(name)
-    for row in rows:
-        if start <= row[0] < stop:
-            row[column] = share * VDD
-    return rows
-
-
-def write(folder, rows):
-    lines = [" ".join(f"{name:>14}" for name in NAMES)]
-    lines += [" ".join(f"{value:14.7e}" for value in row) for row in rows]
-    (folder / "bkfa.dat").write_text("\n".join(lines) + "\n")
-
-
-def run(tmp_path, capsys, rows):
-    write(tmp_path, rows)
-    status = bkfa_post.main(["bkfa_post", str(tmp_path)])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return status, figures, captured
-
-
-def refused(tmp_path, capsys, rows, message):
-    status, _, captured = run(tmp_path, capsys, rows)
-    assert status == 1
-    assert message in captured.err
-    assert captured.out == ""
+POST = PostRun(bkfa_post, NAMES, VDD)
+override, write, run, refused = POST.override, POST.write, POST.run, POST.refused
 
 
 # NORMAL OPERATION
@@ -307,13 +278,11 @@ def test_reordered_evaluation(tmp_path, capsys, pulse, line, order):
 # INPUTS THAT MUST FAIL
 
 def test_missing_file(tmp_path, capsys):
-    assert bkfa_post.main(["bkfa_post", str(tmp_path)]) == 1
-    assert "cannot read" in capsys.readouterr().err
+    POST.missing_file(tmp_path, capsys)
 
 
 def test_no_run_folder(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert bkfa_post.main(["bkfa_post"]) == 1
+    POST.no_run_folder(monkeypatch, capsys)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -326,11 +295,7 @@ def test_no_run_folder(monkeypatch, capsys):
     ("bkfa_inf.dat", "line 4 has inf in time"),
 ])
 def test_broken_file(tmp_path, capsys, case, message):
-    shutil.copy(CASES / case, tmp_path / "bkfa.dat")
-    assert bkfa_post.main(["bkfa_post", str(tmp_path)]) == 1
-    captured = capsys.readouterr()
-    assert message in captured.err
-    assert captured.out == ""
+    POST.broken_file(tmp_path, capsys, CASES / case, message)
 
 
 def test_binary_file(tmp_path, capsys):

@@ -1,6 +1,5 @@
 import itertools
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ sys.path.insert(0, str(ROOT / "study"))
 
 import bypass_elmore  # noqa: E402
 import bypass_post  # noqa: E402
+from post_runs import PostRun  # noqa: E402
 import keeper  # noqa: E402
 import waves  # noqa: E402
 
@@ -80,41 +80,14 @@ def chain(settle=None, high=None, low=None):
     return rows
 
 
-def override(rows, name, start, stop, share):
-    column = NAMES.index(name)
-    for row in rows:
-        if start <= row[0] < stop:
-            row[column] = share * VDD
-    return rows
-
-
-def write(folder, rows):
-    lines = [" ".join(NAMES)] + [" ".join(f"{value:.7e}" for value in row) for row in rows]
-    (folder / bypass_post.DATA).write_text("\n".join(lines) + "\n")
+POST = PostRun(bypass_post, NAMES, VDD)
+override, write, run, refused = POST.override, POST.write, POST.run, POST.refused
 
 
 def trace(rows):
     columns = list(zip(*rows))
     signals = {key: list(columns[NAMES.index(column)]) for key, column in bypass_post.COLUMNS.items()}
     return waves.Waves(list(columns[0]), signals)
-
-
-def run(tmp_path, capsys, rows):
-    write(tmp_path, rows)
-    status = bypass_post.main(["bypass_post", str(tmp_path)])
-    captured = capsys.readouterr()
-    figures = {}
-    for text in captured.out.splitlines():
-        name, value = text.split(" = ")
-        figures[name] = float(value)
-    return status, figures, captured
-
-
-def refused(tmp_path, capsys, rows, message):
-    status, _, captured = run(tmp_path, capsys, rows)
-    assert status == 1
-    assert message in captured.err
-    assert captured.out == ""
 
 
 def last(chain_length, pattern, edge, settle=SETTLE):
@@ -336,16 +309,11 @@ def test_no_evaluation(tmp_path, capsys):
 # INPUTS THAT MUST FAIL
 
 def test_missing_file(tmp_path, capsys):
-    assert bypass_post.main(["bypass_post", str(tmp_path)]) == 1
-    captured = capsys.readouterr()
-    assert "cannot read" in captured.err
-    assert captured.out == ""
+    POST.missing_file(tmp_path, capsys)
 
 
 def test_no_run_folder(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert bypass_post.main(["bypass_post"]) == 1
-    assert "no run folder" in capsys.readouterr().err
+    POST.no_run_folder(monkeypatch, capsys)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -356,11 +324,7 @@ def test_no_run_folder(monkeypatch, capsys):
     ("bypass_missing_column.dat", "no column v(ch7_co_co7)"),
 ])
 def test_broken_file(tmp_path, capsys, case, message):
-    shutil.copy(CASES / case, tmp_path / bypass_post.DATA)
-    assert bypass_post.main(["bypass_post", str(tmp_path)]) == 1
-    captured = capsys.readouterr()
-    assert message in captured.err
-    assert captured.out == ""
+    POST.broken_file(tmp_path, capsys, CASES / case, message)
 
 
 @pytest.mark.parametrize("name", ["v(ch3_both_co3)", "v(ch7_co_so5)"])
