@@ -5,7 +5,7 @@ BUILD := build
 CMAKE_BUILD := $(BUILD)/cmake
 MODEL := $(CMAKE_BUILD)/model/elv_model
 CELLGEN := $(CMAKE_BUILD)/cells/elv_cells
-CELLS := elv_bkfa
+CELLS := elv_bkfa elv_dly_l1 elv_dly_l4 elv_c2 elv_c2r
 APT_PACKAGES := cmake g++ make libboost-dev patch
 
 .PHONY: all setup compile width cells views update test ctest pytest signoff study clean

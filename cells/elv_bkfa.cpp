@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <iostream>
 
+#include "draw.hpp"
 #include "geom/layers.hpp"
 
 namespace cells {
@@ -18,18 +19,9 @@ constexpr Coord keeper_width = 150;    // keepers of the carry and sum nodes
 constexpr Coord keeper_length = 450;   // inner keeper pMOS, so the stacks win twice over at sf_cold
 constexpr Coord inverter_width = 450;  // pMOS of the KO and sum inverters
 
-// WIRE AND PAD SIZES
-constexpr Coord gate_half = rules::Gat_a / 2;
-constexpr Coord wire_half = rules::M1_a / 2;
-constexpr Coord track_half = rules::Mn_a / 2;
-constexpr Coord contact_side = rules::Cnt_a / 2 + rules::M1_c;    // Metal1 beside a contact
-constexpr Coord contact_end = rules::Cnt_a / 2 + rules::M1_c1;    // Metal1 end cap over a contact
-constexpr Coord via_side = rules::V1_a / 2 + rules::V1_c;         // Metal1 beside a Via1
-constexpr Coord via_end = rules::V1_a / 2 + rules::V1_c1;         // Metal1 end cap over a Via1
-constexpr Coord via_metal2_end = rules::V1_a / 2 + rules::Mn_c1;  // Metal2 end cap over a Via1
+// PAD SIZES
 constexpr Coord square_pad = 300;                                 // M1.d
 constexpr Coord narrow_pad_length = 430;                          // M1.d at 2 * via_side wide
-constexpr Coord lone_pad_half_width = 185, lone_pad_half_height = 125;  // M1.d
 constexpr Coord stack_half_width = 150;                           // Mn.c1 and Vn.c1 past the Via1 and Via2
 constexpr Coord stack_height = rules::Mn_d / (2 * stack_half_width);  // Mn.d
 constexpr Coord ki_piece_length = 750;                            // Mn.d on its own
@@ -37,7 +29,6 @@ constexpr Coord top_pad_length = rules::Mn_d / rules::Mn_a;        // Mn.d at Mn
 constexpr Coord cap_overlap = 10;                                 // band poly into the gate end caps
 static_assert(square_pad * square_pad >= rules::M1_d);
 static_assert(2 * via_side * narrow_pad_length >= rules::M1_d);
-static_assert(4 * lone_pad_half_width * lone_pad_half_height >= rules::M1_d);
 static_assert(stack_half_width >= via_metal2_end && stack_half_width >= rules::Vn_a / 2 + rules::Vn_c1);
 static_assert(ki_piece_length * rules::Mn_a >= rules::Mn_d);
 static_assert(top_pad_length * rules::Mn_a >= rules::Mn_d);
@@ -55,11 +46,8 @@ static_assert(track_mb - poly_pad / 2 <= jog_bottom, "the MB contact reaches the
 constexpr Coord nmos_poly_top = nmos_activ_bottom + nmos_width + rules::Gat_c;
 constexpr Coord pmos_poly_bottom = pmos_activ_top - pmos_width - rules::Gat_c;
 
-// Drawing helpers bound to one cell.
-struct Draw {
-  Cell& cell;
-
-  void poly(Coord x, Coord y0, Coord y1) const { box(cell, layers::GatPoly, x - gate_half, y0, x + gate_half, y1); }
+// The slice's own helpers beside the shared ones.
+struct SliceDraw : Draw {
   // poly through the band from the nMOS to the pMOS gate
   void poly_full(Coord x) const { poly(x, nmos_poly_top - cap_overlap, pmos_poly_bottom + cap_overlap); }
 
@@ -80,40 +68,6 @@ struct Draw {
     box(cell, layers::Metal1, x - via_side, up ? y - via_end : y - reach, x + via_side, up ? y + reach : y + via_end);
     via1(cell, x, y);
   }
-  // poly contact on a Metal1 lane, with vertical end caps
-  void lane_contact(Coord x, Coord y) const {
-    poly_contact(cell, x, y);
-    centred(cell, layers::Metal1, x, y, rules::M1_a, 2 * contact_end);
-  }
-  void lane(Coord x0, Coord x1, Coord y) const { metal1(cell, x0, y, x1, y); }
-
-  // Metal1 from a diffusion contact into the band
-  void strap_up(Coord x, Coord y) const {
-    box(cell, layers::Metal1, x - wire_half, nmos_contact_y - contact_end, x + wire_half, y + wire_half);
-  }
-  void strap_down(Coord x, Coord y) const {
-    box(cell, layers::Metal1, x - wire_half, y - wire_half, x + wire_half, pmos_contact_y + contact_end);
-  }
-  void strap_full(Coord x) const {
-    box(cell, layers::Metal1, x - wire_half, nmos_contact_y - contact_end, x + wire_half, pmos_contact_y + contact_end);
-  }
-  // end caps across the row keep these below the band
-  void to_vss(Coord x) const {
-    box(cell, layers::Metal1, x - contact_end, 0, x + contact_end, nmos_contact_y + contact_side);
-  }
-  void to_vdd(Coord x) const {
-    box(cell, layers::Metal1, x - contact_end, pmos_contact_y - contact_side, x + contact_end, cell_height);
-  }
-
-  // Metal1 pad for a Via1 at (x, y), narrow or wide enough for area on its own
-  void via_pad(Coord x, Coord y) const {
-    box(cell, layers::Metal1, x - via_side, y - via_end, x + via_side, y + via_end);
-  }
-  void lone_pad(Coord x, Coord y) const {
-    box(cell, layers::Metal1, x - lone_pad_half_width, y - lone_pad_half_height, x + lone_pad_half_width,
-        y + lone_pad_half_height);
-  }
-
   // Via1 on a diffusion contact, to the Metal2 over the row
   void via_n(Coord x, bool on_strap = false) const {
     on_strap ? via_pad(x, track_n) : lone_pad(x, track_n);
@@ -165,7 +119,7 @@ struct Draw {
 std::unique_ptr<Cell> build_elv_bkfa(bool dump) {
   auto result = std::make_unique<Cell>("elv_bkfa");
   Cell& cell = *result;
-  Draw draw{cell};
+  SliceDraw draw{{cell}};
   Positions x;
   auto keep = [&](const Placed& placed) {
     x.add(placed.x);

@@ -3,6 +3,7 @@
 #include <map>
 
 #include "elv_bkfa.hpp"
+#include "row_cell.hpp"
 
 namespace cells {
 
@@ -21,6 +22,19 @@ geom::LefOptions slice_pins(std::map<std::string, geom::LefPin> pins) {
   return options;
 }
 
+geom::LefOptions row_pins(std::map<std::string, geom::LefPin> pins) {
+  geom::LefOptions options;
+  options.macro_class = "CORE";
+  options.site = "CoreSite";
+  pins["VDD"] = {"INOUT", "POWER"};
+  pins["VSS"] = {"INOUT", "GROUND"};
+  options.pins = std::move(pins);
+  return options;
+}
+
+std::unique_ptr<geom::Cell> build_elv_dly_l1(bool dump) { return build_elv_dly("elv_dly_l1", 1000, dump); }
+std::unique_ptr<geom::Cell> build_elv_dly_l4(bool dump) { return build_elv_dly("elv_dly_l4", 4000, dump); }
+
 }  // namespace
 
 const std::vector<CellEntry>& registry() {
@@ -28,6 +42,10 @@ const std::vector<CellEntry>& registry() {
       {"elv_bkfa", build_elv_bkfa,
        slice_pins({{"SI", input}, {"CI", input}, {"A", input}, {"KI", input}, {"CE", input}, {"SE", input},
                    {"M", input}, {"MB", input}, {"SO", output}, {"CO", output}, {"KO", output}})},
+      {"elv_dly_l1", build_elv_dly_l1, row_pins({{"A", input}, {"Y", output}})},
+      {"elv_dly_l4", build_elv_dly_l4, row_pins({{"A", input}, {"Y", output}})},
+      {"elv_c2", build_elv_c2, row_pins({{"A", input}, {"B", input}, {"Q", output}})},
+      {"elv_c2r", build_elv_c2r, row_pins({{"A", input}, {"B", input}, {"RN", input}, {"Q", output}})},
   };
   return cells;
 }

@@ -130,6 +130,29 @@ void check_row_tracks(const Cell& cell) {
   }
 }
 
+// ROW CELL CHECK
+void check_row_cell(const Cell& cell) {
+  auto fail = [&](const std::string& what) { throw std::runtime_error(cell.name() + ": " + what); };
+  auto outline = cell.shapes().find(layers::prBoundary);
+  if (outline == cell.shapes().end() || outline->second.empty()) fail("no outline on prBoundary");
+  geom::Rect frame = cell.outline();
+  if (frame.x0 != 0 || frame.y0 != 0 || frame.height() != cell_height || frame.width() % site_width != 0)
+    fail("outline " + text(frame) + " is not whole sites by the row height");
+
+  for (const geom::Pin& pin : cell.pins())
+    if (!(pin.layer == layers::Metal1)) fail("pin " + pin.net + " is not on Metal1");
+
+  auto metal2 = cell.shapes().find(layers::Metal2);
+  if (metal2 == cell.shapes().end()) return;
+  constexpr Coord clearance = rules::Mn_b / 2;
+  for (const geom::Polygon& polygon : metal2->second) {
+    geom::Rect box = bounds(polygon);
+    if (box.x0 < frame.x0 + clearance || box.x1 > frame.x1 - clearance || box.y0 < frame.y0 + clearance ||
+        box.y1 > frame.y1 - clearance)
+      fail("Metal2 at " + text(box) + " is within " + std::to_string(clearance) + " nm of an edge");
+  }
+}
+
 // BIT SLICE CHECK
 void check_bit_slice(const Cell& cell) {
   auto fail = [&](const std::string& what) { throw std::runtime_error(cell.name() + ": " + what); };

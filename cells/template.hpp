@@ -84,6 +84,10 @@ constexpr VectorTrack vector_tracks[] = {
 // the right edge on the carry track.
 void check_row_tracks(const Cell& cell);
 
+// Throws std::runtime_error unless the outline is whole sites by the row height, every pin is on
+// Metal1, and every piece of Metal2 keeps Mn.b/2 from the four edges.
+void check_row_cell(const Cell& cell);
+
 // check_row_tracks, and the outline one bit pitch wide with every Metal3 pin a vector exactly on its track
 void check_bit_slice(const Cell& cell);
 

@@ -4,6 +4,7 @@
 #include <string>
 
 #include "elv_bkfa.hpp"
+#include "row_cell.hpp"
 #include "geom/layers.hpp"
 
 namespace {
@@ -58,6 +59,14 @@ Cell with_metal2(const geom::Rect& box) {
 
 constexpr Coord edge = rules::Mn_b / 2;
 constexpr Coord grid = rules::grid;
+
+// a row cell frame of the given sites with one more piece of Metal2
+Cell row_with_metal2(int sites, const geom::Rect& box) {
+  Cell cell("test_row");
+  draw_frame(cell, sites * site_width);
+  cell.add(layers::Metal2, box);
+  return cell;
+}
 
 }  // namespace
 
@@ -136,6 +145,49 @@ int main() {
                },
                "of an edge");
   expect_error("elv_bkfa", [] { check_bit_slice(*build_elv_bkfa()); }, "");
+
+  // ROW CELLS
+  constexpr Coord row_width = 4 * site_width;
+  expect_error("row Metal2 at the left clearance", [] { check_row_cell(row_with_metal2(4, {edge, 600, 1000, 800})); }, "");
+  expect_error("row Metal2 one grid past the left clearance",
+               [] { check_row_cell(row_with_metal2(4, {edge - grid, 600, 1000, 800})); }, "of an edge");
+  expect_error("row Metal2 at the right clearance",
+               [] { check_row_cell(row_with_metal2(4, {1000, 600, row_width - edge, 800})); }, "");
+  expect_error("row Metal2 one grid past the right clearance",
+               [] { check_row_cell(row_with_metal2(4, {1000, 600, row_width - edge + grid, 800})); }, "of an edge");
+  expect_error("row Metal2 one grid past the top clearance",
+               [] { check_row_cell(row_with_metal2(4, {1000, 3000, 1500, cell_height - edge + grid})); }, "of an edge");
+  expect_error("row Metal2 one grid past the bottom clearance",
+               [] { check_row_cell(row_with_metal2(4, {1000, edge - grid, 1500, 700})); }, "of an edge");
+  expect_error("row pin on Metal2",
+               [] {
+                 Cell cell("test_row");
+                 draw_frame(cell, row_width);
+                 cell.pin(layers::Metal2, {1000, 1000, 1500, 1200}, "A");
+                 check_row_cell(cell);
+               },
+               "pin A is not on Metal1");
+  expect_error("row cell without an outline", [] { check_row_cell(Cell("test_row")); }, "no outline");
+  expect_error("row cell half a site wider",
+               [] {
+                 Cell cell("test_row");
+                 draw_frame(cell, row_width);
+                 cell.add(layers::prBoundary, geom::Rect{0, 0, row_width + site_width / 2, cell_height});
+                 check_row_cell(cell);
+               },
+               "not whole sites by the row height");
+  expect_error("row cell one row and a bit high",
+               [] {
+                 Cell cell("test_row");
+                 draw_frame(cell, row_width);
+                 cell.add(layers::prBoundary, geom::Rect{0, 0, row_width, cell_height + 420});
+                 check_row_cell(cell);
+               },
+               "not whole sites by the row height");
+  expect_error("elv_dly_l1", [] { build_elv_dly("elv_dly_l1", 1000, false); }, "");
+  expect_error("elv_dly_l4", [] { build_elv_dly("elv_dly_l4", 4000, false); }, "");
+  expect_error("elv_c2", [] { build_elv_c2(false); }, "");
+  expect_error("elv_c2r", [] { build_elv_c2r(false); }, "");
 
   // PLACEMENT LOOKUPS
   Placed placed = place_chain({Row::nmos, 0, {contact("a"), gate("MN1", 300), contact("b")}});
