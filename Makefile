@@ -59,6 +59,7 @@ test: views ctest pytest signoff
 
 # keeper, hold and precharge figures of doc/bkfa_hand_calc.md, on the extracted slice
 study: views
+	python3 study/dly_order.py
 	signoff extract signoff/elvimo.toml elv_bkfa
 	python3 study/keeper.py $(BUILD)/extracted/elv_bkfa.spice --devices
 	python3 study/hold.py $(BUILD)/extracted/elv_bkfa.spice

@@ -6,11 +6,11 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "elv_bkfa"
+PIXELS_PER_UM = 150
 
 
-def main():
-    gds = ROOT / "build" / "gds" / f"{CELL}.gds"
+def render(cell):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         sys.exit("render.py: PDK_ROOT is not set")
@@ -28,10 +28,11 @@ def main():
     layout = view.cellview(0).layout()
     box = layout.top_cell().dbbox().enlarged(0.3, 0.3)
     view.zoom_box(box)
-    width = 2400
+    width = int(PIXELS_PER_UM * box.width())
     height = int(width * box.height() / box.width())
-    view.save_image(str(ROOT / "doc" / f"{CELL}.png"), width, height)
+    view.save_image(str(ROOT / "doc" / f"{cell}.png"), width, height)
 
 
 if __name__ == "__main__":
-    main()
+    for name in sys.argv[1:] or ["elv_bkfa"]:
+        render(name)

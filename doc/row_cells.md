@@ -1,0 +1,77 @@
+# Row cells
+
+The row cells are the parts of elvimo that OpenROAD places beside sg13g2_stdcell in a glue block. They
+sit on the kit's CoreSite (0.48 um by 3.78 um), share the frame of doc/template.md (rails, wells, tap
+strips and pSD as the kit's cells draw them), keep every pin on Metal1 and draw no Metal2 within
+0.105 um of a side. `check_row_cell` in cells/template.cpp refuses a generator that breaks these rules.
+signoff's abutment check places every pair of them, and three kit cells, side by side in every flip.
+
+| Cell | Ports | Function | Sites | Area (um2) |
+|---|---|---|---|---|
+| elv_dly_l1 | A Y | Y = A, rising edge delayed through an always-on nMOS of L = 1 um | 7 | 12.70 |
+| elv_dly_l4 | A Y | the same with L = 4 um | 13 | 23.59 |
+| elv_c2 | A B Q | Q = A when A = B, otherwise Q holds | 9 | 16.33 |
+| elv_c2r | A B RN Q | elv_c2, with Q forced to 0 while RN is low | 11 | 19.96 |
+
+The areas are signoff's CELL.area_um2. For comparison, the kit's sg13g2_dlygate4sd3_1 is 9 sites
+(16.33 um2).
+
+## elv_dly
+
+elv_dly delays the rising edge of its input and passes the falling edge almost at once, which is what a
+4-phase bundled-data request needs. The first stage is an inverter whose pull-down runs through MN1
+(gate A) and the long nMOS MNL, whose gate is tied to VDD. The second stage is a plain inverter, so Y
+follows A and has the slope of a small gate whatever the delay.
+
+| Device | Net | W (um) | L (um) |
+|---|---|---|---|
+| MP1 | x A VDD | 0.30 | 0.13 |
+| MNL | x VDD s | 0.15 | 1 or 4 |
+| MN1 | s A VSS | 0.15 | 0.13 |
+| MP2 | Y x VDD | 0.45 | 0.13 |
+| MN2 | Y x VSS | 0.30 | 0.13 |
+
+MNL sits on x and MN1 on VSS. In the first schematic MN1 sat on x, and the delay then hardly grew
+with L, because x shared its charge with the channel of the long device the moment A rose.
+`study/dly_order.py` simulates both orders on the schematic at tt, with 50 ps input edges and 5 fF on Y:
+
+| L (um) | Rising-input delay, MNL on VSS (ps) | Rising-input delay, MNL on x (ps) |
+|---|---|---|
+| 1 | 177 | 214 |
+| 2 | 228 | 376 |
+| 4 | 227 | 677 |
+
+With MNL on x the delay grows about linearly with L, as the on-current of MNL falls, and the family
+is named by that length. The falling-input delay stays between 86 and 115 ps in every case. MNL's
+channel charge is part of the energy of each rising edge.
+
+In the layout MNL lies along the nMOS row, with its gate tied to VDD through a poly stub that climbs
+past the pMOS row to a contact under the rail.
+
+## elv_c2 and elv_c2r
+
+The C-element is static and complementary, so no transistor fights another in any state. qb is pulled
+high when A and B are both low, or when Q is low and A or B is low, and pulled low in the dual case.
+An inverter drives Q from qb. The feedback branches have one Q device each (MPQa with MPA2, MPQb with
+MPB2 and the same in the nMOS row). That costs one device a row against the usual shared Q device, and
+lets each row be a single strip with gates in the order B A Q A B Q, so that qb is reached from both
+ends of the strip and no wire crosses another in Metal1.
+
+| Device | W (um) |
+|---|---|
+| stacks and feedback, both rows | 0.30 |
+| output inverter, nMOS and pMOS | 0.50 and 0.75 |
+
+elv_c2r adds MPR from qb to VDD and MNR at the foot of the pull-down (node nr), both with gate RN. The
+two nr contacts of the strip are joined on Metal2 over the qb_b column, clear of the sides. In the
+glue blocks every C-element that can hold state at idle is an elv_c2r (design review 15), and elv_c2
+serves only where its inputs agree at idle, as in a join of two requests.
+
+## Layout pictures
+
+![elv_dly_l1](elv_dly_l1.png)
+![elv_dly_l4](elv_dly_l4.png)
+![elv_c2](elv_c2.png)
+![elv_c2r](elv_c2r.png)
+
+The pictures are written by `$PYTHON_EXE doc/render.py CELL...` from build/gds.
