@@ -13,9 +13,20 @@ constexpr Coord stack_width = 300;  // every device but the output inverter
 constexpr Coord output_nmos = 500, output_pmos = 750;
 
 // LANES
-// qb runs low and high so that the A, B and Q lanes cross the qb_b column between its two straps.
-constexpr Coord lane_qb_low = level(1), lane_a = level(2), lane_b = level(3), lane_q = level(4),
-                lane_qb_high = level(5);
+// qb runs low and high so that the A, B and Q lanes cross the qb_b column between its two straps. The
+// A and B lanes are pins, wide enough for a Via1 anywhere along them, and their contacts take their
+// end caps along the lane. Each lane keeps M1.b from the next.
+constexpr Coord pin_half = via_side;
+constexpr Coord lane_qb_low = level(1);
+constexpr Coord lane_a = lane_qb_low + wire_half + rules::M1_b + pin_half;
+constexpr Coord lane_b = lane_a + 2 * pin_half + rules::M1_b;
+constexpr Coord lane_q = lane_b + pin_half + rules::M1_b + wire_half;
+constexpr Coord lane_qb_high = lane_q + 2 * wire_half + rules::M1_b;
+static_assert(lane_qb_high + wire_half + rules::M1_b <= pmos_contact_y - contact_side);
+
+// The B lane's end cap reaches back towards the qb_a strap.
+constexpr Coord first_gate_space = strap_space + contact_end - wire_half;
+constexpr Coord rn_contact = lane_a + rules::M1_c1;  // the RN pin starts M1.b over the low qb lane
 
 // One chain a row. The feedback pull-up and pull-down are split into one Q device a branch, so each
 // row is a single strip with the gates in the order B A Q A B Q and qb reached from both sides.
@@ -23,7 +34,7 @@ std::vector<Element> strip(char row, bool reset) {
   std::string r(1, row), device = row == 'n' ? "MN" : "MP";
   std::string rail = row == 'n' ? (reset ? "nr" : "VSS") : "VDD";
   std::vector<Element> elements = {
-      contact("qb_a_" + r), gate(device + "B1", stack_width, strap_space),
+      contact("qb_a_" + r), gate(device + "B1", stack_width, first_gate_space),
       gate(device + "A1", stack_width, uncontacted_space), contact(rail + "_a_" + r), gate(device + "Qa", stack_width),
       gate(device + "A2", stack_width, uncontacted_space), contact("qb_b_" + r), gate(device + "B2", stack_width),
       gate(device + "Qb", stack_width, uncontacted_space), contact(rail + "_b_" + r)};
@@ -103,30 +114,28 @@ std::unique_ptr<Cell> build(const std::string& name, bool reset, bool dump) {
   }
   draw.lane(qb_a, high_end, lane_qb_high);
   draw.lane(qb_a, out, lane_qb_low);
-  metal1(cell, out, lane_qb_low, out, lane_b);
-  draw.lane_contact(out, lane_b);
+  metal1(cell, out, lane_qb_low, out, lane_a);
+  draw.lane_contact(out, lane_a);
 
   // A and B
-  draw.lane_contact(a1, lane_a);
-  draw.lane_contact(a2, lane_a);
-  cell.pin(layers::Metal1, {a1 - wire_half, lane_a - wire_half, a2 + wire_half, lane_a + wire_half}, "A");
-  draw.lane_contact(b1, lane_b);
-  draw.lane_contact(b2, lane_b);
-  cell.pin(layers::Metal1, {b1 - wire_half, lane_b - wire_half, b2 + wire_half, lane_b + wire_half}, "B");
+  for (Coord column_x : {a1, a2}) poly_contact(cell, column_x, lane_a);
+  cell.pin(layers::Metal1, {a1 - contact_end, lane_a - pin_half, a2 + contact_end, lane_a + pin_half}, "A");
+  for (Coord column_x : {b1, b2}) poly_contact(cell, column_x, lane_b);
+  cell.pin(layers::Metal1, {b1 - contact_end, lane_b - pin_half, b2 + contact_end, lane_b + pin_half}, "B");
 
   // Q: feedback gates and the output strap
-  draw.lane_contact(qa, lane_q);
-  draw.lane_contact(qb, lane_q);
-  draw.lane(qa, q, lane_q);
-  cell.pin(layers::Metal1, {q - wire_half, nmos_contact_y - contact_end, q + wire_half, pmos_contact_y + contact_end},
+  for (Coord column_x : {qa, qb}) poly_contact(cell, column_x, lane_q);
+  box(cell, layers::Metal1, qa - contact_end, lane_q - wire_half, q, lane_q + wire_half);
+  cell.pin(layers::Metal1, {q - pin_half, nmos_contact_y - contact_end, q + pin_half, pmos_contact_y + contact_end},
            "Q");
 
   // RN: reset pair, and nr joined over the qb_b column on Metal2
   if (reset) {
     Coord rn = column("MNR", "MPR");
     gate_column(cell, rn, stack_width, stack_width);
-    draw.lane_contact(rn, lane_a);
-    cell.pin(layers::Metal1, {rn - wire_half, lane_a - contact_end, rn + wire_half, lane_b + contact_end}, "RN");
+    poly_contact(cell, rn, rn_contact);
+    cell.pin(layers::Metal1, {rn - pin_half, lane_qb_low + wire_half + rules::M1_b, rn + pin_half,
+                              lane_q - wire_half - rules::M1_b}, "RN");
     for (const char* node : {"nr_a_n", "nr_b_n"}) {
       draw.lone_pad(x.at(node), nmos_contact_y);
       via1(cell, x.at(node), nmos_contact_y);

@@ -13,7 +13,11 @@ namespace {
 constexpr Coord starved_width = 150;  // MN1 and the long nMOS
 constexpr Coord input_width = 300;    // MP1
 constexpr Coord output_nmos = 300, output_pmos = 450;
-constexpr Coord lane_a = level(2), lane_x = level(4);  // A above the long gate's poly
+constexpr Coord lane_x = level(4);
+constexpr Coord pin_half = via_side;  // A and Y take a Via1 anywhere
+constexpr Coord pin_a_bottom = level(1) + wire_half + rules::M1_b;
+constexpr Coord pin_a_top = lane_x - wire_half - rules::M1_b;
+constexpr Coord contact_a = pin_a_bottom + rules::M1_c1 + rules::Cnt_a / 2;  // above the long gate's poly
 
 }  // namespace
 
@@ -62,9 +66,8 @@ std::unique_ptr<Cell> build_elv_dly(const std::string& name, Coord length, bool 
 
   // A
   gate_column(cell, x.at("MN1"), starved_width, input_width);
-  draw.lane_contact(x.at("MN1"), lane_a);
-  cell.pin(layers::Metal1, {x.at("MN1") - wire_half, lane_a - contact_end, x.at("MN1") + wire_half,
-                            level(3) + contact_end}, "A");
+  poly_contact(cell, x.at("MN1"), contact_a);
+  cell.pin(layers::Metal1, {x.at("MN1") - pin_half, pin_a_bottom, x.at("MN1") + pin_half, pin_a_top}, "A");
 
   // x
   draw.strap_up(x.at("x_n"), lane_x);
@@ -74,7 +77,7 @@ std::unique_ptr<Cell> build_elv_dly(const std::string& name, Coord length, bool 
   draw.lane(x.at("x_n"), x.at("MN2"), lane_x);
 
   // Y
-  cell.pin(layers::Metal1, {x.at("Y_n") - wire_half, nmos_contact_y - contact_end, x.at("Y_n") + wire_half,
+  cell.pin(layers::Metal1, {x.at("Y_n") - pin_half, nmos_contact_y - contact_end, x.at("Y_n") + pin_half,
                             pmos_contact_y + contact_end}, "Y");
   check_row_cell(cell);
   return result;
