@@ -6,11 +6,13 @@ CMAKE_BUILD := $(BUILD)/cmake
 MODEL := $(CMAKE_BUILD)/model/elv_model
 CELLGEN := $(CMAKE_BUILD)/cells/elv_cells
 CELLS := elv_bkfa elv_dly_l1 elv_dly_l4 elv_c2 elv_c2r
+LIBERTY := elvimo_tt_1p20V_25C elvimo_ss_1p08V_125C elvimo_sf_1p08V_n40C
+FLOW_HOME ?= /opt/orfs/flow
 APT_PACKAGES := cmake g++ make libboost-dev patch
 
-.PHONY: all setup compile width cells views update test ctest pytest signoff study clean
+.PHONY: all setup compile width cells lib specify views glue update test ctest pytest signoff study clean
 
-all: views
+all: views glue
 
 # PACKAGES
 # Only what is missing is installed, so a machine that has everything makes no network call for apt.
@@ -38,24 +40,38 @@ cells: width
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef
 	$(CELLGEN) --gds $(BUILD)/gds --lef $(BUILD)/lef $(CELLS)
 
-views: cells
+# Liberty from the netlists that signoff extracts and simulates
+lib: cells
+	signoff extract signoff/elvimo.toml $(CELLS)
+	python3 -m char --netlists $(BUILD)/extracted --out $(BUILD)/lib --work $(BUILD)/char
+
+specify: lib
+	python3 verilog/specify.py $(foreach lib,$(LIBERTY),--lib $(BUILD)/lib/$(lib).lib) --out $(BUILD)/verilog
+
+views: cells lib specify
+
+# the micropipeline, placed and routed by ORFS from the committed LEF and Liberty
+glue: cells
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/glue/config.mk
 
 # copy generated views over the committed ones
 update: views
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
+	cp $(foreach lib,$(LIBERTY),$(BUILD)/lib/$(lib).lib) lib/
+	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) verilog/
 
 ctest: compile
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
-pytest: setup
+pytest: setup glue
 	python3 -m pytest -q tests
 
 # signoff exits 0 only for SIGNOFF PASS or SIGNOFF OPEN
-signoff: views
+signoff: views glue
 	@mkdir -p $(BUILD)
 	signoff run signoff/elvimo.toml | tee $(BUILD)/signoff.txt
 
-test: views ctest pytest signoff
+test: views glue ctest pytest signoff
 
 # keeper, hold and precharge figures of doc/bkfa_hand_calc.md, on the extracted slice
 study: views
