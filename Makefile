@@ -73,9 +73,12 @@ signoff: views glue
 
 test: views glue ctest pytest signoff
 
-# keeper, hold and precharge figures of doc/bkfa_hand_calc.md, on the extracted slice
+# elv_dly figures of doc/row_cells.md, and the keeper, hold and precharge figures of
+# doc/bkfa_hand_calc.md, on the extracted cells
 study: views
 	python3 study/dly_order.py
+	python3 study/dly_hand.py $(BUILD)/extracted/elv_dly_l1.spice $(BUILD)/extracted/elv_dly_l4.spice
+	python3 study/dly_compare.py --netlist $(BUILD)/extracted/elv_dly_l4.spice
 	signoff extract signoff/elvimo.toml elv_bkfa
 	python3 study/keeper.py $(BUILD)/extracted/elv_bkfa.spice --devices
 	python3 study/hold.py $(BUILD)/extracted/elv_bkfa.spice

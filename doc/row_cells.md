@@ -11,7 +11,7 @@ signoff's abutment check places every pair of them, and three kit cells, side by
 | elv_dly_l1 | A Y | Y = A, rising edge delayed through an always-on nMOS of L = 1 um | 7 | 12.70 |
 | elv_dly_l4 | A Y | the same with L = 4 um | 13 | 23.59 |
 | elv_c2 | A B Q | Q = A when A = B, otherwise Q holds | 9 | 16.33 |
-| elv_c2r | A B RN Q | elv_c2, with Q forced to 0 while RN is low | 11 | 19.96 |
+| elv_c2r | A B RN Q | elv_c2, with Q forced to 0 while RN is low | 12 | 21.77 |
 
 The areas are signoff's CELL.area_um2. For comparison, the kit's sg13g2_dlygate4sd3_1 is 9 sites
 (16.33 um2).
@@ -66,6 +66,42 @@ elv_c2r adds MPR from qb to VDD and MNR at the foot of the pull-down (node nr), 
 two nr contacts of the strip are joined on Metal2 over the qb_b column, clear of the sides. In the
 glue blocks every C-element that can hold state at idle is an elv_c2r (design review 15), and elv_c2
 serves only where its inputs agree at idle, as in a join of two requests.
+
+## Pins
+
+Every signal pin is a Metal1 shape 0.21 um wide, so that a Via1 lands anywhere on it: the A and B lanes
+of the C-elements, the vertical A and RN bars, and the full-height Y and Q straps. The first layouts had
+0.16 um pin lanes, and the router found no access point on B of elv_c2 in some rows of the routed
+block (DRT-0073).
+
+## Measured
+
+The Liberty in lib/ is written by char/ from the netlists that `signoff extract` writes, and signoff's
+arcs check simulates every table again at each corner. At a 50 ps rail-to-rail input ramp and 5 fF,
+from lib/ and the kit's Liberty (`study/dly_compare.py`, on the build of 5ae93a5):
+
+| Cell | Area (um2) | Rise tt (ps) | Fall tt (ps) | Rise ss (ps) | Fall ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
+|---|---|---|---|---|---|---|---|
+| elv_dly_l1 | 12.70 | 254 | 121 | 442 | 189 | 8.11 | 6.45 |
+| elv_dly_l4 | 23.59 | 880 | 136 | 1603 | 213 | 14.57 | 11.23 |
+| elv_c2 | 16.33 | 169 | 254 | 276 | 415 | 17.19 | 13.85 |
+| sg13g2_dlygate4sd3_1 | 16.33 | 365 | 379 | 567 | 598 | 41.80 | 32.60 |
+
+Rise and fall name the output edge. Energy is the internal energy of one rising and one falling output,
+without the load's C x VDD^2, and for elv_c2 it is the larger of its two inputs. The same script runs
+elv_dly_l4 at tt in ngspice, on the extracted netlist, and gets 14.57 fJ from the supply charge, as the
+Liberty does.
+
+elv_dly_l1 delays a rising edge by 254 ps at tt in 78% of the kit cell's area and for a fifth of its
+energy. elv_dly_l4 gives 2.4 times the kit cell's rising delay for a third of its energy, in 1.4 times
+its area. Both pass the falling edge in about a third of the kit cell's time, which shortens the return
+to zero of a 4-phase handshake.
+
+`study/dly_hand.py` checks the rising delay by hand. Node x holds the wiring of the extracted netlist,
+the output inverter's gates and the diffusion on x (3.65 fF for elv_dly_l1 and 3.88 fF for elv_dly_l4
+at tt), and MNL's on-current at Vgs = VDD and Vds = VDD/2 comes from one operating point. C x (VDD/2) / I
+plus the output inverter's delay gives 225 ps and 748 ps at tt against ngspice's 253 ps and 880 ps, a
+ratio of 1.09 to 1.22 over the three corners, and the falling-input delay is the shorter in every case.
 
 ## Layout pictures
 
