@@ -29,9 +29,18 @@ def saved(name):
     return CASES / f"char_{name}"
 
 
+# The saved ngspice log is kept as char_log.txt, because the repository ignores *.log.
+SAVED_LOG = "char_log.txt"
+
+
+def restore_log(folder):
+    (folder / SAVED_LOG).rename(folder / "char.log")
+
+
 def copy_saved(name, tmp_path):
     folder = tmp_path / name
     shutil.copytree(saved(name), folder)
+    restore_log(folder)
     return folder
 
 
@@ -136,8 +145,8 @@ def test_run_count_limit(monkeypatch):
 
 # SAVED OUTPUTS
 
-def test_saved_delay_cell():
-    done = collect("elv_dly_l1", saved("elv_dly_l1"))
+def test_saved_delay_cell(tmp_path):
+    done = collect("elv_dly_l1", copy_saved("elv_dly_l1", tmp_path))
     arc, = done.arcs
     assert arc.sense == "positive_unate"
     assert arc.delay[1].shape == (1, 2)
@@ -148,8 +157,8 @@ def test_saved_delay_cell():
     assert [condition for condition, _ in done.leakage] == ["!A", "A"]
 
 
-def test_saved_c_element():
-    done = collect("elv_c2", saved("elv_c2"))
+def test_saved_c_element(tmp_path):
+    done = collect("elv_c2", copy_saved("elv_c2", tmp_path))
     assert {(arc.timing.related, arc.sense) for arc in done.arcs} == {("A", "positive_unate"), ("B", "positive_unate")}
     conditions = [condition for condition, _ in done.leakage]
     assert len(conditions) == 6 and "!A&B&Q" in conditions and "!A&B&!Q" in conditions
@@ -376,6 +385,7 @@ def replay(monkeypatch, broken=None):
     """Characterise from the saved outputs instead of ngspice; broken(folder) may spoil them first."""
     def simulate(cell, corner, netlist, folder):
         shutil.copytree(saved(cell.name), folder, dirs_exist_ok=True)
+        restore_log(folder)
         if broken:
             broken(folder)
         return deck.plan(cell, corner), 1.0
@@ -416,6 +426,7 @@ def regenerate():
         characterise.characterise(cell, TT, ROOT / "build" / "extracted" / f"{name}.spice", folder)
         for extra in [*folder.glob("*.sp"), *folder.glob("*.cir"), folder / ".spiceinit"]:
             extra.unlink()
+        (folder / "char.log").rename(folder / SAVED_LOG)
 
 
 if __name__ == "__main__" and sys.argv[1:] == ["--regenerate"]:
