@@ -106,7 +106,10 @@ Findings before the first release
      - A core-minute ledger in doc/ci_budget.md with a measured line per item, characterisation at
        2 core-minutes a cell and corner, CI timed on 8 cores and under ``taskset -c 0,1``, and
        whatever does not fit listed as an open row.
-     - doc/ci_budget.md, with the CI times measured on a clean clone.
+     - doc/ci_budget.md, with the CI times measured on a clean clone. The characteriser's first
+       measured run is there too. Every table point of a cell and corner runs in one ngspice process,
+       and the longest, elv_bkfa, took 86 to 90 s of processor time a corner against the budget of
+       120 s (``make lib`` on 5ae93a5).
    * - 12
      - The mul8 bench would take 3.5 hours a corner in one deck.
      - Medium
@@ -156,8 +159,10 @@ came from simulating the extracted elv_bkfa at the new sf_cold corner.
      - elv_c2r, a C-element with an active-low reset to Q = 0, and a reset port on every glue block
        that reaches each C-element holding state at idle. The testbench starts from every power-up
        state.
-     - The routed block's testbench. Open until elv_c2r and the blocks exist
-       (``unbuilt:cell:elv_c2r``, ``unbuilt:part:glue_reset``).
+     - elv_c2r is built, and elv_pipe2, the first routed block, has a RESETN port on both of its
+       controllers. tests/test_glue.py runs 20 seeded tokens from each of the 8 power-up states of its
+       three C-elements, on the RTL and on the routed netlist, and keeps a case without reset that must
+       fail. The full glue block stays open (``unbuilt:part:glue_block``).
    * - 16
      - The matched START delay is not checked after routing. A detour of 150 ps on MR(0) puts
        START inside t_su while DRC, LVS and the cell-delay testbench pass.
