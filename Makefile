@@ -10,7 +10,7 @@ LIBERTY := elvimo_tt_1p20V_25C elvimo_ss_1p08V_125C elvimo_sf_1p08V_n40C
 FLOW_HOME ?= /opt/orfs/flow
 APT_PACKAGES := cmake g++ make libboost-dev patch
 
-.PHONY: all setup compile width cells lib specify views glue update test ctest pytest signoff study clean
+.PHONY: all setup compile width cells lib specify views glue glue-check update test ctest pytest signoff study clean
 
 all: views glue
 
@@ -54,6 +54,12 @@ views: cells lib specify
 glue: cells
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/glue/config.mk
 
+# the bundling check of the routed block at every corner, every corner printed before the verdict
+glue-check: glue
+	@status=0; for corner in tt ss sf_cold; do \
+	  CORNER=$$corner sta -no_init -exit glue/bundling.tcl || status=1; \
+	done; exit $$status
+
 # copy generated views over the committed ones
 update: views
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
@@ -71,7 +77,7 @@ signoff: views glue
 	@mkdir -p $(BUILD)
 	signoff run signoff/elvimo.toml | tee $(BUILD)/signoff.txt
 
-test: views glue ctest pytest signoff
+test: views glue glue-check ctest pytest signoff
 
 # elv_dly figures of doc/row_cells.md, and the keeper, hold and precharge figures of
 # doc/bkfa_hand_calc.md, on the extracted cells

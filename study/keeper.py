@@ -8,6 +8,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from char import corners as corners_of_char  # noqa: E402
 LIMITS = ROOT / "signoff" / "elvimo.limits.toml"
 STEP = 0.002  # V, DC sweep step
 
@@ -62,17 +65,14 @@ def run_corner(name, vdd, source):
 
 
 def header(corner):
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise StudyError("PDK_ROOT is not set")
-    models = Path(kit) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-    return f".lib {models} mos_{corner['process']}\n.temp {corner['temp']}\n.param vdd={corner['vdd']}\n"
+    try:
+        return corners_of_char.header(corners_of_char.Corner(corner["name"], corner["process"], float(corner["vdd"]),
+                                                            float(corner["temp"])))
+    except corners_of_char.CharError as error:
+        raise StudyError(str(error))
 
 
-def spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    models = "".join(f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi"))
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + models)
+spiceinit = corners_of_char.spiceinit
 
 
 # the same failures that the model bench looks for in its log

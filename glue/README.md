@@ -42,25 +42,38 @@ opens and then closes the latch around each token, with a matched delay for the 
 ## Matched delays
 
 The request into each controller must arrive after the data has passed the latch before and the wire.
-elv_dly delays only its rising edge, so the return to zero is short. Each figure below is measured from
-the edge that launches both the data and the request, at 5 fF for our cells and 10 fF for a latch, with
-DOUT at the 50 fF that the SDC allows.
+elv_dly delays only its rising edge, so the return to zero is short. We sized the chains on the matched
+delay alone, T, against the kit latch's delay t that it covers, so that (T - t)/T stays near half at ss.
+T is the rising delay of our cells from lib/ at a 50 ps ramp and 5 fF (doc/row_cells.md), and t comes
+from the kit's slow and typical Liberty for dlhq_1, at 10 fF for a latch and with DOUT at the 50 fF that
+the SDC allows.
 
-| Path | Request | Data it covers | ss: request, data, margin | tt: request, data, margin |
+| Path | Request | Data it covers | ss: T, t, margin | tt: T, t, margin |
 |---|---|---|---|---|
-| RIN to stage 1 | elv_dly_l1 | DIN wire and dlhq_1 setup | 363, 180 ps, 50% | 214, 118 ps, 45% |
-| stage 1 to 2 | two elv_dly_l1 per nibble, joined in elv_c2 | dlhq_1 D to Q and wire | 726, 357 ps, 51% | 428, 238 ps, 44% |
-| stage 2 to ROUT | one elv_dly_l4 per nibble, joined in an and3 | dlhq_1 D to Q into 50 fF | 1212, 534 ps, 56% | 677, 352 ps, 48% |
+| RIN to stage 1 | elv_dly_l1 | DIN wire and dlhq_1 setup | 442, 180 ps, 59% | 254, 118 ps, 54% |
+| stage 1 to 2 | two elv_dly_l1 per nibble, joined in elv_c2 | dlhq_1 D to Q and wire | 884, 357 ps, 60% | 508, 238 ps, 53% |
+| stage 2 to ROUT | one elv_dly_l4 per nibble, joined in an and3 | dlhq_1 D to Q into 50 fF | 1603, 534 ps, 67% | 880, 352 ps, 60% |
 
-The margin is (T - t)/T with T the matched delay alone, from the schematic delays of our cells and the
-kit's slow and typical Liberty for dlhq_1. The controllers and the join add another 530 ps at ss
-(elv_c2r 306 ps and elv_c2 226 ps rising, from ngspice on their CDL at 5 fF) on top of T. The output delay is the long member because ROUT also carries the setup that
-the receiver needs over the channel wires outside the block.
+The controllers and the join add to each request on top of T. The output delay is the long member
+because ROUT also carries the setup that the receiver needs over the channel wires outside the block.
+The routed margins below, measured from the sender's edge, are larger still.
+
+In the routed block at ss, checked by hand for stage 2, the request from RIN runs through u_rin_dly
+(465.3 ps), u_ctl1 (491.6), u_req2_lo_0 (410.1), u_req2_lo_1 (431.6) and the join (304.7): 2103.4 ps of
+Liberty table values at the slews and effective loads that OpenSTA reports, and 1.2 ps of wire, 2104.6 ps
+in all. The latest data, DIN[2] rising through u_lat1_2 (dlhq_1 D to Q 371.7 ps at a 100 ps slew and
+13.3 fF), arrives at 372.9 ps with its wires, so (T - t)/T is 82.3%, as bundling.tcl prints (2.105, 0.373
+and 82.3%). The routed elv_dly_l1 rises in 410 to 465 ps against 442 ps at a 50 ps ramp, because its input slews
+are 100 to 183 ps. The hand sum was made from the build of 07a2e48.
+
+The routed margins show that the stage 1 to 2 chain is not what keeps stage 2 bundled in this block,
+because the request also runs through the input delay and ctl1 while the data runs through the open
+stage 1 latch. The chains are kept at the sizes above, so that each stage is bundled on its own.
 
 ROUT is the AND of the two branches and of the stage 2 controller itself, so it falls as soon as the
 controller falls, about one gate ahead of the stage 2 latches reopening. DOUT therefore holds until
-ROUT has fallen. The branch outputs fall within 177 ps at ss, well before the receiver can lower AOUT
-and let the controller rise again (an and3, an inverter and elv_c2r's 306 ps at least), so a new ROUT
+ROUT has fallen. The branch outputs fall within 213 ps at ss (doc/row_cells.md), well before the
+receiver can lower AOUT and let the controller rise again through an inverter and elv_c2r, so a new ROUT
 always waits for the full delay.
 
 ## Flow
@@ -92,7 +105,24 @@ seed, and the cells without their specify delays. `python3 glue/sim.py routed` r
 6_final.v, first without delays on the kit cells and then with SDF from OpenSTA and the routed SPEF at
 tt and ss.
 
-`CORNER=ss sta -no_init -exit glue/bundling.tcl` prints, for each stage of the routed block with its
-SPEF, the latest data at the latches, the earliest request at the controller and the margin, with the
-latch setup slack and the gap between the ROUT fall and the first DOUT change. The figures are
-reported, not judged.
+`CORNER=ss sta -no_init -exit glue/bundling.tcl` checks the routed block with its SPEF at tt, ss or
+sf_cold. For each stage it prints the latest data at the latches and the earliest request at the
+controller, both from the sender's edge, and (T - t)/T, then the latch setup slacks and the gap from the
+ROUT fall to the first DOUT change. After printing them all it exits 1 when a stage's (T - t)/T is under
+10%, a setup slack is under 0 or DOUT can change before ROUT has fallen. A missing or garbled file, a cell
+without Liberty, a SPEF that misses a driver, a missing pin or route and an unknown corner end it at once
+with exit 1. The script finds each matched delay as the routes of gates and wires from a controller to a
+join input, so it times a netlist with other delay chains. A join rises on its last input, so its
+earliest rise is the latest of its inputs' earliest arrivals. The kit has no sf Liberty, so at sf_cold
+its slow 1.08 V Liberty stands in for the kit's cells, and the output names it. We have not
+characterised the kit's cells at sf_cold, so the sf_cold figures mix our own corner with the kit's slow
+one.
+
+The decision procs also judge figures given in a file, in plain tclsh (`FIGURES=file tclsh
+glue/bundling.tcl`). tests/test_bundling.py runs them on each limit and just under it and on either order
+of the worst-of choices, then the routed block at the three corners and bad inputs. It also routes a copy
+with tests/faults/pipe2_short_request.patch (one elv_dly_l1 a branch) through ORFS, beside the clean block
+of `make glue`. The
+check passes the planted copy, with (T - t)/T of 69 to 78% at stage 2, because the stage 2 request also
+runs through the input delay and ctl1, while the data has run through the open stage 1 latch since RIN
+rose. That test is therefore an expected failure.
