@@ -36,17 +36,33 @@ width: compile
 	$(MODEL) width 4 4 > $(BUILD)/cra_width_4.txt
 	$(MODEL) width 8 8 > $(BUILD)/cra_width_8.txt
 
+# A view is copied over the last one only when it differs, so that what is made from it is made again
+# only then.
 cells: width
-	@mkdir -p $(BUILD)/gds $(BUILD)/lef
-	$(CELLGEN) --gds $(BUILD)/gds --lef $(BUILD)/lef $(CELLS)
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/views.new
+	$(CELLGEN) --gds $(BUILD)/views.new --lef $(BUILD)/views.new $(CELLS)
+	@for file in $(BUILD)/views.new/*; do \
+	  case $$file in *.gds) folder=$(BUILD)/gds;; *) folder=$(BUILD)/lef;; esac; \
+	  cmp -s $$file $$folder/$${file##*/} || cp $$file $$folder/; \
+	done
 
 # Liberty from the netlists that signoff extracts and simulates
+LIB_FILES := $(foreach lib,$(LIBERTY),$(BUILD)/lib/$(lib).lib)
+VERILOG_FILES := $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v)
+
 lib: cells
+	@$(MAKE) --no-print-directory $(LIB_FILES)
+
+$(LIB_FILES) &: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds netlists/$(cell).cdl) $(wildcard char/*.py) \
+                signoff/elvimo.toml signoff/elvimo.limits.toml
 	signoff extract signoff/elvimo.toml $(CELLS)
 	python3 -m char --netlists $(BUILD)/extracted --out $(BUILD)/lib --work $(BUILD)/char
 
 specify: lib
-	python3 verilog/specify.py $(foreach lib,$(LIBERTY),--lib $(BUILD)/lib/$(lib).lib) --out $(BUILD)/verilog
+	@$(MAKE) --no-print-directory $(VERILOG_FILES)
+
+$(VERILOG_FILES) &: $(LIB_FILES) verilog/specify.py verilog/liberty_tables.py $(foreach cell,$(CELLS),verilog/$(cell).v)
+	python3 verilog/specify.py $(foreach lib,$(LIB_FILES),--lib $(lib)) --out $(BUILD)/verilog
 
 views: cells lib specify
 

@@ -133,16 +133,16 @@ def others(*pins):
 
 CELLS = {
     "elv_dly_l1": Cell("elv_dly_l1", ("A",), ("Y",), stateless, lambda levels, stored: {"Y": levels["A"]},
-                       {"Y": ("function", "A")}, (Timing("Y", "A"),), settle_ns=2.5),
+                       {"Y": ("function", "A")}, (Timing("Y", "A"),), settle_ns=2.5, settle_ns_per_pf=60),
     "elv_dly_l4": Cell("elv_dly_l4", ("A",), ("Y",), stateless, lambda levels, stored: {"Y": levels["A"]},
-                       {"Y": ("function", "A")}, (Timing("Y", "A"),), settle_ns=6.0),
+                       {"Y": ("function", "A")}, (Timing("Y", "A"),), settle_ns=6.0, settle_ns_per_pf=60),
     "elv_c2": Cell("elv_c2", ("A", "B"), ("Q",), c_element, c_output, {"Q": ("state_function", "IQ")},
                    (Timing("Q", "A"), Timing("Q", "B")), statetables=((("A", "B"), "IQ", C_ROWS),),
-                   held=(("qb", c_inner),), settle_ns=2.0),
+                   held=(("qb", c_inner),), settle_ns=2.0, settle_ns_per_pf=60),
     "elv_c2r": Cell("elv_c2r", ("A", "B", "RN"), ("Q",), c_element, c_output, {"Q": ("state_function", "IQ")},
                     (Timing("Q", "A"), Timing("Q", "B"), Timing("Q", "RN")),
                     statetables=((("A", "B", "RN"), "IQ", ("- - L : - : L",) + tuple(row.replace(" :", " H :", 1) for row in C_ROWS)),),
-                    held=(("qb", c_inner),), settle_ns=2.0),
+                    held=(("qb", c_inner),), settle_ns=2.0, settle_ns_per_pf=60),
     # Side states of the slice are told apart by the pins on each path only. The mux paths see none of the
     # dynamic blocks, the blocks see neither KI nor the mux, an evaluation sees only which operands pull down,
     # which also load a precharge. The other side states are checked at one point.

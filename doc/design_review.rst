@@ -362,3 +362,99 @@ layout and the energy accounting along a chain sound, and showed the faults belo
      - Low
      - Corrected (the input is about 8 fF, the track edge 0.11 from the cell edge).
      - doc/energy.md and doc/template.md.
+
+Reading of the row cells and the first routed block
+---------------------------------------------------
+
+One reader who had no part in the row cells, the characteriser or elv_pipe2 went through them at
+9d95f17, running ngspice on the extracted cells, Icarus on the routed netlist with SDF, and OpenSTA.
+The reader found the statetables true to the transistors, every arc and leakage state present, the
+reset release of elv_c2r clean with A and B agreeing, no crowbar current in elv_dly worth counting,
+and the routed pipeline correct from every power-up state with a slow receiver. Findings 37 to 45 are
+the reader's. Findings 46 and 47 came up while we built the block and the tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - elv_dly's rising delay depends on how long A was low. After a 1 ns low phase elv_dly_l4 rises
+       in 1423 ps at ss against the 1604 ps of the Liberty, because node s has not recharged through
+       MNL. In elv_pipe2 the input of elv_dly_l4 is low for as little as 1.48 ns at ss. The timers
+       of the array will be built from elv_dly with 10% margins.
+     - Medium
+     - Not made yet. A pMOS from s to VDD with gate A removed the effect in the reader's schematic
+       runs (1216 to 1217 ps at ss for every low phase) for 0.27 fJ a cycle. It must be drawn before
+       elv_rowtmr uses elv_dly.
+     - tests/test_dly_history.py (the 1 ns case is an expected failure), ``miss:dly:short_low_phase``.
+   * - 38
+     - The routed bundling margins were printed and never judged, and not at sf_cold.
+     - Medium
+     - glue/bundling.tcl exits non-zero when (T - t)/T is under 0.1 at a stage, a latch setup slack
+       is negative or DOUT can change before ROUT falls, at tt, ss and sf_cold (with the kit's slow
+       Liberty standing in for its cells at sf_cold). ``make test`` runs it as ``glue-check``.
+     - tests/test_bundling.py, and ``make glue-check`` in CI.
+   * - 39
+     - The matched delays are not what keeps elv_pipe2 correct. With every elv_dly at 1 ps in the
+       routed SDF the pipeline still passes, because each request also runs through the input delay
+       and a controller. The stage 1 to 2 chain costs about 50 fJ a token.
+     - Medium
+     - The chains stay, so that each stage is bundled on its own as the issue asks. The planted short
+       request is kept as a case the check does not catch.
+     - tests/test_bundling.py (expected failure), ``miss:glue:pipe2_short_request``.
+   * - 40
+     - char/ took the last sample of the supply current as leakage. At 50 fF at ss the output was
+       still charging, and elv_dly_l1's rise energy came out at -0.55 fJ against 3.27 fJ from a long
+       run, elv_c2r's 18% low.
+     - Low
+     - The row cells settle 60 ns/pF longer, which gives 3.19 fJ and 6.47 fJ at those points. The
+       way the standing current is taken is unchanged.
+     - tests/test_char.py (the general case is an expected failure), ``miss:char:standing_current``.
+   * - 41
+     - The elv_c2 join of elv_pipe2 has no reset. Released 400 ps after power-up at ss, from the join
+       at 1, RESETN gave a ROUT that nobody sent.
+     - Low
+     - glue/README.md states that RESETN stays low for 2 ns after power is good.
+     - Open: no testbench case releases reset at that time (``miss:glue:reset_time``).
+   * - 42
+     - With A = B = 1, B falling 150 ps after RN rises leaves a 0.35 V runt on Q at tt. Neither the
+       Liberty nor the Verilog carries a recovery or removal constraint for RN.
+     - Low
+     - Not made yet.
+     - ``miss:cell:elv_c2r_recovery``.
+   * - 43
+     - The CI ledger was not updated, and ``make test`` characterised every cell a second time.
+     - Low
+     - The Liberty and the Verilog are file targets of the Makefile, and the cells' GDS and LEF are
+       replaced only when they differ, so ``make test`` after ``make`` does not characterise again.
+     - doc/ci_budget.md, with the measured clean-clone runs.
+   * - 44
+     - The stage 1 latch enable drives 9 loads against the kit's default fanout limit of 8, and the
+       flow cannot repair it because every cell is dont_touch.
+     - Low
+     - None yet. The slew stays at 0.14 ns at ss.
+     - ``miss:glue:enable_fanout``.
+   * - 45
+     - doc/row_cells.md gave elv_c2r 11 sites, and glue/README.md sized the matched delays on
+       schematic figures.
+     - Low
+     - Corrected from the LEF and the Liberty.
+     - doc/row_cells.md and glue/README.md.
+   * - 46
+     - The router found no access point on B of elv_c2 in some rows (DRT-0073), because the 0.16 um
+       pin lanes left no room for a Via1 beside the next lane.
+     - High
+     - Every signal pin of the row cells is 0.21 um wide. The block routes on the platform's own
+       tracks.
+     - ``make glue`` and signoff's routed check.
+   * - 47
+     - Several tests compared femtojoule and femtofarad figures with ``pytest.approx`` and no absolute
+       tolerance, whose default of 1e-12 made them pass whatever the value.
+     - Low
+     - Those comparisons give ``abs=0``.
+     - tests/test_char.py, tests/test_bypass.py and tests/test_dly_hand.py.

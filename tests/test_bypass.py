@@ -486,7 +486,7 @@ def test_tolerance(ratio, passes):
 
 
 def test_wire_capacitance_of_the_bench():
-    assert bypass_elmore.wire_capacitance() == pytest.approx(0.5e-15)
+    assert bypass_elmore.wire_capacitance() == pytest.approx(0.5e-15, rel=1e-9, abs=0)
 
 
 def test_deck_without_wire_refused(tmp_path):
@@ -528,8 +528,8 @@ def test_pin_capacitance_averaged(monkeypatch, tmp_path):
     shares = len(bypass_elmore.SHARES)
     netlist = fake_run(monkeypatch, tmp_path, [7e-15, 2e-15] * (shares - 1) + [9e-15, 4e-15])
     found = bypass_elmore.pin_capacitance(netlist, "tt", "so", tmp_path)
-    assert found["SI"] == pytest.approx((7 * (shares - 1) + 9) / shares * 1e-15)
-    assert found["SO"] == pytest.approx((2 * (shares - 1) + 4) / shares * 1e-15)
+    assert found["SI"] == pytest.approx((7 * (shares - 1) + 9) / shares * 1e-15, rel=1e-9, abs=0)
+    assert found["SO"] == pytest.approx((2 * (shares - 1) + 4) / shares * 1e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("first", [-7e-15, 0.0])

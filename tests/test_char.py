@@ -287,7 +287,24 @@ def test_supply_settles(tmp_path, late, unsettled):
         with pytest.raises(CharError, match="has not settled"):
             measure.measure(SMALL["elv_dly_l1"], run, path, 1.2)
     else:
-        assert measure.measure(SMALL["elv_dly_l1"], run, path, 1.2).energy == pytest.approx(50.8e-15, rel=0.03)
+        assert measure.measure(SMALL["elv_dly_l1"], run, path, 1.2).energy == pytest.approx(50.8e-15, rel=0.03, abs=0)
+
+
+@pytest.mark.xfail(strict=True, reason="the last sample of the supply current is taken as leakage, so switching "
+                   "current still flowing at the end of a run is taken off the energy over the whole run "
+                   "(design review 40, miss:char:standing_current)")
+def test_energy_with_current_left_at_the_end(tmp_path):
+    # 50 fJ in the edge, then 2 uA of the same edge still flowing over the last tenth of the run
+    run = run_of(0)
+    rows = wave_rows(run, ramp_to(run, 0.0, 0))
+    time, current = rows[:, 0], rows[:, 2]
+    step = time[1] - time[0]
+    current[(time > run.edge_at) & (time <= run.edge_at + 10 * step)] -= 50e-15 / 1.2 / (10 * step)
+    late = time >= time[-1] - 0.1 * (time[-1] - time[0])
+    current[late] -= 2e-6
+    path = write(tmp_path, rows)
+    drawn = 50e-15 + 1.2 * 2e-6 * (time[late][-1] - time[late][0])
+    assert measure.measure(SMALL["elv_dly_l1"], run, path, 1.2).energy == pytest.approx(drawn, rel=0.05, abs=0)
 
 
 # WORST CASES
@@ -311,7 +328,7 @@ def test_slowest_side_state(monkeypatch, tmp_path, delays):
     reset = [arc for arc in done.arcs if arc.timing.related == "RN"][0]
     slowest = int(np.argmax(delays))
     assert reset.delay[0][0, 0] == max(delays)
-    assert reset.slew[0][0, 0] == pytest.approx(10e-12 * (slowest + 1))
+    assert reset.slew[0][0, 0] == pytest.approx(10e-12 * (slowest + 1), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("check, fails", [(1.025, True), (1.02, False), (0.97, False)])

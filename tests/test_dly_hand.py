@@ -88,7 +88,7 @@ def test_kit_parameters(kit):
     assert kit.oxide("n") == pytest.approx(0.01)
     assert kit.overlap("p", 1.0) == pytest.approx(2e-10)
     assert kit.overlap("p", 0.0) == pytest.approx(1e-10)
-    assert kit.junction("n", 1e-13, 1.4e-6, 0.4e-6) == pytest.approx(1e-16 + 1e-16 + 0.8e-16)
+    assert kit.junction("n", 1e-13, 1.4e-6, 0.4e-6) == pytest.approx(1e-16 + 1e-16 + 0.8e-16, rel=1e-9, abs=0)
     assert dly_hand.Kit("ss", CASES / "dly_kit").oxide("p") == pytest.approx(0.005)
 
 

@@ -12,7 +12,7 @@ and it uses every row cell: elv_dly_l1, elv_dly_l4, elv_c2 and elv_c2r.
 | ROUT | output | request to the receiver |
 | AOUT | input | acknowledge from the receiver |
 | DOUT[7:0] | output | data, valid from the ROUT rise until ROUT falls |
-| RESETN | input | active-low reset of both controllers, held low until every request input is low |
+| RESETN | input | active-low reset of both controllers, held low for at least 2 ns after power is good and until every request input is low |
 
 ## Handshake
 
@@ -28,7 +28,10 @@ enable inverted once more, so the sender sees it only after the stage 1 latches 
 Both controllers are elv_c2r with RN on RESETN, because each of them holds state at idle (its inputs
 disagree). Without the reset a power-up with the stage 1 controller at 0 and the stage 2 controller
 at 1 would hand the receiver a request nobody sent. The join of the two stage 2 request branches is an
-elv_c2 without reset, because both of its inputs are 0 at idle and drive it to 0.
+elv_c2 without reset, because both of its inputs are 0 at idle and drive it to 0. It gets there only
+through the four elv_dly_l1 after ctl1 is reset, so RESETN must stay low for 2 ns after power is good.
+One reader released it after 400 ps at ss, from the join at 1, and ROUT rose with no token sent
+(design review 41).
 
 ## Latches
 
