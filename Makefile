@@ -7,7 +7,6 @@ MODEL := $(CMAKE_BUILD)/model/elv_model
 CELLGEN := $(CMAKE_BUILD)/cells/elv_cells
 CELLS := elv_bkfa elv_dly_l1 elv_dly_l4 elv_c2 elv_c2r
 LIBERTY := elvimo_tt_1p20V_25C elvimo_ss_1p08V_125C elvimo_sf_1p08V_n40C
-FLOW_HOME ?= /opt/orfs/flow
 APT_PACKAGES := cmake g++ make libboost-dev patch
 
 .PHONY: all setup compile width cells lib specify views glue glue-check update test ctest pytest signoff study clean
@@ -68,6 +67,7 @@ views: cells lib specify
 
 # the micropipeline, placed and routed by ORFS from the committed LEF and Liberty
 glue: cells
+	@test -n "$(FLOW_HOME)" || { echo "glue: FLOW_HOME does not name OpenROAD-flow-scripts' flow folder"; exit 1; }
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/glue/config.mk
 
 # the bundling check of the routed block at every corner, every corner printed before the verdict

@@ -128,7 +128,7 @@ def specify_block(cell, found, slew, load):
 
 
 def source_of(text):
-    """The Verilog as written by hand: no generated first line and no path delays."""
+    """The Verilog source: no generated first line and no path delays."""
     if text.startswith(GENERATED):
         text = text.split("\n", 1)[1]
     return BLOCK.sub("", text)

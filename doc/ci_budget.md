@@ -8,34 +8,58 @@ line.
 
 ## Whole run
 
-Both runs are of commit da6592c, which signs off elv_bkfa at tt, ss and sf_cold and runs the bkfa,
-bkfa_energy, bypass and model benches at the three corners.
+Both runs are of commit beafe2e, which builds and signs off elv_bkfa and the four row cells at tt, ss
+and sf_cold, characterises all five, routes elv_pipe2 with ORFS, runs its bundling check and its
+Icarus testbenches, and runs the bkfa, bkfa_energy, bypass and model benches at the three corners.
 
 | Run | Wall time | CPU time (user + sys) |
 |---|---|---|
-| 8 cores | 4 min 16 s | 14.4 core-minutes |
-| 2 cores (`taskset -c 0,1`) | 7 min 10 s | 13.0 core-minutes |
+| 8 cores | 10 min 46 s | 34.5 core-minutes |
+| 2 cores (`taskset -c 0,1`) | TWO_WALL | TWO_CPU |
+
+The last runs of the previous issue (commit da6592c, elv_bkfa alone) took 4 min 16 s on 8 cores and
+7 min 10 s on 2, at 14.4 and 13.0 core-minutes.
 
 ## Items
 
 The signoff checks run in parallel with each other, so their times overlap and do not add up to the
-whole.
+whole. The 8-core column is from the run above, and so is the 2-core column unless a note says
+otherwise.
 
 | Item | 8 cores | 2 cores | Notes |
 |---|---|---|---|
 | compile (geom, model, cells) | 11 s | 17 s | 0.5 core-minutes, a clean build timed apart from CI on commit 41a7764 |
-| cell views, `elv_cells` for elv_bkfa | under 0.01 s | under 0.01 s | budget 5 s for the library |
-| ctest, 36 tests | 4.0 s | 7.1 s | `elv_model census 8` and `check 8` take well under a second |
-| pytest, 491 tests | 52.9 s | 61.6 s | tests/test_bypass.py holds 216 of them |
-| signoff drc | 6 s | 40 s | |
-| signoff lvs, pex, lef, original, rebuilt, lock | 1 s or less each | 1 s or less each | |
-| signoff logic | 19 s | 42 s | elv_bkfa at tt, ss and sf_cold |
-| signoff spec | 121 s | 236 s | four benches at three corners; the bypass bench alone takes about 75 s of one core a corner, bkfa_energy about 28 s |
-| signoff faults | 62 s | 102 s | two planted faults, each a copy built and simulated at three corners |
+| cell views, `elv_cells` for five cells | under 0.1 s | under 0.1 s | budget 5 s for the library |
+| characterisation, whole library | see below | see below | one ngspice process a cell and corner, 15 in all, in parallel up to the core count |
+| ORFS, elv_pipe2 | 1 min 49 s | | 2.3 core-minutes, on 4 cores (`taskset -c 2-5`) of a machine whose other cores ran the 2-core CI; NUM_CORES is at most 4 |
+| bundling check, three corners | 2 s | | |
+| ctest, 36 tests | 4.6 s | TWO_CTEST | |
+| pytest | 191 s | TWO_PYTEST | 684 tests and 5 expected failures; tests/test_bundling.py routes the planted short request through ORFS, about 100 s of it |
+| signoff drc | 6 s | TWO_DRC | |
+| signoff lvs, pex, lef, original, rebuilt, lock, liberty | 3 s or less each | TWO_SMALL | |
+| signoff abutment | 73 s | TWO_ABUT | 500 junctions of the four row cells and three kit cells |
+| signoff routed | 12 s | TWO_ROUTED | DRC and LVS of elv_pipe2 |
+| signoff logic | 92 s | TWO_LOGIC | five cells at three corners |
+| signoff arcs | 151 s | TWO_ARCS | 522 items |
+| signoff spec | 149 s | TWO_SPEC | four benches at three corners |
+| signoff faults | 58 s | TWO_FAULTS | two planted faults, each a copy built and simulated at three corners |
 
-The bypass bench runs nine chains of up to nine slices each, three patterns for each length, and is the
-longest single ngspice run. On 2 cores the twelve transients of the spec check share the two cores.
+## Characterisation
 
-Characterisation, the mul4 bench and the routed block are not built yet. Their budgets (2
-core-minutes a cell and corner, 30 core-minutes for mul4 at both corners) stand in the architecture
-until their first measured run is written here. The third corner adds half again to each of them.
+Each line is the ngspice processor time of one cell and corner, every table point in one process, as
+char/ prints it in the 8-core run. The budget is 2 core-minutes (120 s) a cell and corner.
+
+| Cell | Runs | tt | ss | sf_cold |
+|---|---|---|---|---|
+| elv_dly_l1 | 98 | 1.6 s | 1.9 s | 1.5 s |
+| elv_dly_l4 | 98 | 1.8 s | 1.6 s | 1.6 s |
+| elv_c2 | 196 | 11.6 s | 10.5 s | 11.5 s |
+| elv_c2r | 392 | 23.3 s | 21.9 s | 21.9 s |
+| elv_bkfa | 548 | 86.0 s | 85.2 s | 81.1 s |
+
+The library takes about 6.4 core-minutes. elv_bkfa uses up to 72% of its budget, on 3 by 3 tables.
+`make test` after `make` does not characterise again, because the Liberty and the Verilog are file
+targets of the Makefile.
+
+The mul4 bench is not built yet. Its budget (30 core-minutes at both corners) stands in the
+architecture until its first measured run is written here.

@@ -78,30 +78,35 @@ block (DRT-0073).
 
 The Liberty in lib/ is written by char/ from the netlists that `signoff extract` writes, and signoff's
 arcs check simulates every table again at each corner. At a 50 ps rail-to-rail input ramp and 5 fF,
-from lib/ and the kit's Liberty (`study/dly_compare.py`, on the build of 5ae93a5):
+from lib/ and the kit's Liberty (`study/dly_compare.py`, on the build of beafe2e):
 
 | Cell | Area (um2) | Rise tt (ps) | Fall tt (ps) | Rise ss (ps) | Fall ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
 |---|---|---|---|---|---|---|---|
-| elv_dly_l1 | 12.70 | 254 | 121 | 442 | 189 | 8.11 | 6.45 |
-| elv_dly_l4 | 23.59 | 880 | 136 | 1603 | 213 | 14.57 | 11.23 |
-| elv_c2 | 16.33 | 169 | 254 | 276 | 415 | 17.19 | 13.85 |
+| elv_dly_l1 | 12.70 | 254 | 121 | 442 | 189 | 8.12 | 6.45 |
+| elv_dly_l4 | 23.59 | 880 | 136 | 1603 | 213 | 14.58 | 11.25 |
+| elv_c2 | 16.33 | 169 | 254 | 276 | 415 | 17.19 | 13.86 |
 | sg13g2_dlygate4sd3_1 | 16.33 | 365 | 379 | 567 | 598 | 41.80 | 32.60 |
 
 Rise and fall name the output edge. Energy is the internal energy of one rising and one falling output,
 without the load's C x VDD^2, and for elv_c2 it is the larger of its two inputs. The same script runs
-elv_dly_l4 at tt in ngspice, on the extracted netlist, and gets 14.57 fJ from the supply charge, as the
-Liberty does.
+elv_dly_l4 at tt in ngspice, on the extracted netlist, and gets 14.57 fJ from the supply charge against
+the Liberty's 14.58 fJ.
 
 elv_dly_l1 delays a rising edge by 254 ps at tt in 78% of the kit cell's area and for a fifth of its
 energy. elv_dly_l4 gives 2.4 times the kit cell's rising delay for a third of its energy, in 1.4 times
 its area. Both pass the falling edge in about a third of the kit cell's time, which shortens the return
 to zero of a 4-phase handshake.
 
-`study/dly_hand.py` checks the rising delay by hand. Node x holds the wiring of the extracted netlist,
+`study/dly_hand.py` checks the rising delay against a hand calculation. Node x holds the wiring of the extracted netlist,
 the output inverter's gates and the diffusion on x (3.65 fF for elv_dly_l1 and 3.88 fF for elv_dly_l4
 at tt), and MNL's on-current at Vgs = VDD and Vds = VDD/2 comes from one operating point. C x (VDD/2) / I
 plus the output inverter's delay gives 225 ps and 748 ps at tt against ngspice's 253 ps and 880 ps, a
-ratio of 1.09 to 1.22 over the three corners, and the falling-input delay is the shorter in every case.
+ratio of 1.09 to 1.22 over the three corners, and the falling-input delay is the shorter in every case
+(run on the build of beafe2e).
+
+The delays hold after A has rested low. After a short low phase node s has not recharged through MNL,
+and elv_dly_l4 rises sooner: about 11% sooner at ss after 1 ns low, in one reader's runs (design review
+37). A pMOS from s to VDD with gate A is the planned fix, to be drawn before a row timer uses elv_dly.
 
 ## Layout pictures
 

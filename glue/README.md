@@ -61,7 +61,7 @@ The controllers and the join add to each request on top of T. The output delay i
 because ROUT also carries the setup that the receiver needs over the channel wires outside the block.
 The routed margins below, measured from the sender's edge, are larger still.
 
-In the routed block at ss, checked by hand for stage 2, the request from RIN runs through u_rin_dly
+In the routed block at ss, summed from the Liberty tables for stage 2, the request from RIN runs through u_rin_dly
 (465.3 ps), u_ctl1 (491.6), u_req2_lo_0 (410.1), u_req2_lo_1 (431.6) and the join (304.7): 2103.4 ps of
 Liberty table values at the slews and effective loads that OpenSTA reports, and 1.2 ps of wire, 2104.6 ps
 in all. The latest data, DIN[2] rising through u_lat1_2 (dlhq_1 D to Q 371.7 ps at a 100 ps slew and
