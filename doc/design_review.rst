@@ -388,10 +388,10 @@ the reader's. Findings 46 and 47 came up while we built the block and the tests.
        MNL. In elv_pipe2 the input of elv_dly_l4 is low for as little as 1.48 ns at ss. The timers
        of the array will be built from elv_dly with 10% margins.
      - Medium
-     - Not made yet. A pMOS from s to VDD with gate A removed the effect in the reader's schematic
-       runs (1216 to 1217 ps at ss for every low phase) for 0.27 fJ a cycle. It must be drawn before
-       elv_rowtmr uses elv_dly.
-     - tests/test_dly_history.py (the 1 ns case is an expected failure), ``miss:dly:short_low_phase``.
+     - MP3, a pMOS from s to VDD with gate A, as the reader proposed. Both members grew by a site or
+       two (8 and 15 sites), and elv_dly_l1's rested delay at tt from 254 to 277 ps.
+     - tests/test_dly_history.py: after 0.5 ns and 1 ns low the rising delay is within 2% of the
+       rested one, for both members at tt, ss and sf_cold.
    * - 38
      - The routed bundling margins were printed and never judged, and not at sf_cold.
      - Medium

@@ -7,6 +7,8 @@
 MP1 x A VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 MNL x VDD s VSS sg13_lv_nmos w=0.15u l=1u
 MN1 s A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* MP3 recharges s while A is low, so the delay does not depend on how long A was low.
+MP3 s A VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 
 * OUTPUT INVERTER
 MP2 Y x VDD VDD sg13_lv_pmos w=0.45u l=0.13u

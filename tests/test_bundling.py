@@ -307,7 +307,8 @@ def test_planted_copy_has_the_shorter_request(copies, corner):
 
 
 @pytest.mark.xfail(strict=True, reason="not a bundling fault in this block: the stage 2 request also runs through "
-                   "the input delay and ctl1, so with one elv_dly_l1 a branch stage 2 keeps (T-t)/T of 69 to 78%")
+                   "the input delay and ctl1, so with one elv_dly_l1 a branch stage 2 keeps (T-t)/T far above 10% "
+                   "(69 to 78% on the routed block of 07a2e48)")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_planted_short_request_fails(copies, corner):
     code, out, err = sta(corner, results=copies["planted"])

@@ -13,7 +13,7 @@ module elv_dly_l1 (A, Y);
 	// fastest corner, tt and slowest corner of sf_cold, ss, tt, at a 50 ps input ramp (30 ps as tt measures it) and 5 fF
 	// verilator lint_off SPECIFYIGN
 	specify
-		(A => Y) = (0.254:0.254:0.442, 0.121:0.121:0.189);
+		(A => Y) = (0.277:0.277:0.484, 0.113:0.113:0.180);
 	endspecify
 	// verilator lint_on SPECIFYIGN
 

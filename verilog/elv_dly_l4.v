@@ -13,7 +13,7 @@ module elv_dly_l4 (A, Y);
 	// fastest corner, tt and slowest corner of sf_cold, ss, tt, at a 50 ps input ramp (30 ps as tt measures it) and 5 fF
 	// verilator lint_off SPECIFYIGN
 	specify
-		(A => Y) = (0.880:0.880:1.603, 0.136:0.136:0.213);
+		(A => Y) = (0.850:0.850:1.552, 0.161:0.161:0.250);
 	endspecify
 	// verilator lint_on SPECIFYIGN
 

@@ -8,8 +8,8 @@ signoff's abutment check places every pair of them, and three kit cells, side by
 
 | Cell | Ports | Function | Sites | Area (um2) |
 |---|---|---|---|---|
-| elv_dly_l1 | A Y | Y = A, rising edge delayed through an always-on nMOS of L = 1 um | 7 | 12.70 |
-| elv_dly_l4 | A Y | the same with L = 4 um | 13 | 23.59 |
+| elv_dly_l1 | A Y | Y = A, rising edge delayed through an always-on nMOS of L = 1 um | 8 | 14.52 |
+| elv_dly_l4 | A Y | the same with L = 4 um | 15 | 27.22 |
 | elv_c2 | A B Q | Q = A when A = B, otherwise Q holds | 9 | 16.33 |
 | elv_c2r | A B RN Q | elv_c2, with Q forced to 0 while RN is low | 12 | 21.77 |
 
@@ -28,6 +28,7 @@ follows A and has the slope of a small gate whatever the delay.
 | MP1 | x A VDD | 0.30 | 0.13 |
 | MNL | x VDD s | 0.15 | 1 or 4 |
 | MN1 | s A VSS | 0.15 | 0.13 |
+| MP3 | s A VDD | 0.15 | 0.13 |
 | MP2 | Y x VDD | 0.45 | 0.13 |
 | MN2 | Y x VSS | 0.30 | 0.13 |
 
@@ -45,8 +46,16 @@ With MNL on x the delay grows about linearly with L, as the on-current of MNL fa
 is named by that length. The falling-input delay stays between 86 and 115 ps in every case. MNL's
 channel charge is part of the energy of each rising edge.
 
-In the layout MNL lies along the nMOS row, with its gate tied to VDD through a poly stub that climbs
-past the pMOS row to a contact under the rail.
+MP3 pulls s up to VDD while A is low. Without it s recharges only through MNL, slowly, and after a short
+low phase the next rising edge comes early: one reader's runs gave elv_dly_l4 1423 ps at ss after 1 ns
+low against 1604 ps after a long rest (design review 37). With MP3 the rising delay after 0.5 ns and
+1 ns low is within 2% of the rested one for both members at tt, ss and sf_cold
+(tests/test_dly_history.py).
+
+In the layout MN1 and MP3 share the first gate column, and s is one strap from the nMOS to the pMOS
+row. MNL lies along the nMOS row, with its gate contacted just above its Activ and tied to VDD in
+Metal1. x is a strap at MNL's far end, and A reaches MP1, which carries the pin, in poly under the s and
+x straps. MP1 stands in the pMOS row alone, over the gap between the two nMOS strips.
 
 ## elv_c2 and elv_c2r
 
@@ -78,35 +87,31 @@ block (DRT-0073).
 
 The Liberty in lib/ is written by char/ from the netlists that `signoff extract` writes, and signoff's
 arcs check simulates every table again at each corner. At a 50 ps rail-to-rail input ramp and 5 fF,
-from lib/ and the kit's Liberty (`study/dly_compare.py`, on the build of beafe2e):
+from lib/ and the kit's Liberty (`study/dly_compare.py`, on the build of the closing commit):
 
 | Cell | Area (um2) | Rise tt (ps) | Fall tt (ps) | Rise ss (ps) | Fall ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
 |---|---|---|---|---|---|---|---|
-| elv_dly_l1 | 12.70 | 254 | 121 | 442 | 189 | 8.12 | 6.45 |
-| elv_dly_l4 | 23.59 | 880 | 136 | 1603 | 213 | 14.58 | 11.25 |
+| elv_dly_l1 | 14.52 | 277 | 113 | 484 | 180 | 9.48 | 7.63 |
+| elv_dly_l4 | 27.22 | 850 | 161 | 1552 | 250 | 15.19 | 11.89 |
 | elv_c2 | 16.33 | 169 | 254 | 276 | 415 | 17.19 | 13.86 |
 | sg13g2_dlygate4sd3_1 | 16.33 | 365 | 379 | 567 | 598 | 41.80 | 32.60 |
 
 Rise and fall name the output edge. Energy is the internal energy of one rising and one falling output,
 without the load's C x VDD^2, and for elv_c2 it is the larger of its two inputs. The same script runs
-elv_dly_l4 at tt in ngspice, on the extracted netlist, and gets 14.57 fJ from the supply charge against
-the Liberty's 14.58 fJ.
+elv_dly_l4 at tt in ngspice, on the extracted netlist, and gets 15.22 fJ from the supply charge against
+the Liberty's 15.19 fJ.
 
-elv_dly_l1 delays a rising edge by 254 ps at tt in 78% of the kit cell's area and for a fifth of its
-energy. elv_dly_l4 gives 2.4 times the kit cell's rising delay for a third of its energy, in 1.4 times
-its area. Both pass the falling edge in about a third of the kit cell's time, which shortens the return
-to zero of a 4-phase handshake.
+elv_dly_l1 delays a rising edge by 277 ps at tt in 89% of the kit cell's area and for less than a
+quarter of its energy. elv_dly_l4 gives 2.3 times the kit cell's rising delay for a third of its energy,
+in 1.7 times its area. Both pass the falling edge in a third to two fifths of the kit cell's time, which
+shortens the return to zero of a 4-phase handshake.
 
 `study/dly_hand.py` checks the rising delay against a hand calculation. Node x holds the wiring of the extracted netlist,
-the output inverter's gates and the diffusion on x (3.65 fF for elv_dly_l1 and 3.88 fF for elv_dly_l4
+the output inverter's gates and the diffusion on x (3.76 fF for elv_dly_l1 and 3.69 fF for elv_dly_l4
 at tt), and MNL's on-current at Vgs = VDD and Vds = VDD/2 comes from one operating point. C x (VDD/2) / I
-plus the output inverter's delay gives 225 ps and 748 ps at tt against ngspice's 253 ps and 880 ps, a
-ratio of 1.09 to 1.22 over the three corners, and the falling-input delay is the shorter in every case
-(run on the build of beafe2e).
-
-The delays hold after A has rested low. After a short low phase node s has not recharged through MNL,
-and elv_dly_l4 rises sooner: about 11% sooner at ss after 1 ns low, in one reader's runs (design review
-37). A pMOS from s to VDD with gate A is the planned fix, to be drawn before a row timer uses elv_dly.
+plus the output inverter's delay gives 231 ps and 713 ps at tt against ngspice's 276 ps and 851 ps, a
+ratio of 1.16 to 1.24 over the three corners, and the falling-input delay is the shorter in every case
+(run on the build of the closing commit).
 
 ## Layout pictures
 

@@ -53,21 +53,31 @@ the SDC allows.
 
 | Path | Request | Data it covers | ss: T, t, margin | tt: T, t, margin |
 |---|---|---|---|---|
-| RIN to stage 1 | elv_dly_l1 | DIN wire and dlhq_1 setup | 442, 180 ps, 59% | 254, 118 ps, 54% |
-| stage 1 to 2 | two elv_dly_l1 per nibble, joined in elv_c2 | dlhq_1 D to Q and wire | 884, 357 ps, 60% | 508, 238 ps, 53% |
-| stage 2 to ROUT | one elv_dly_l4 per nibble, joined in an and3 | dlhq_1 D to Q into 50 fF | 1603, 534 ps, 67% | 880, 352 ps, 60% |
+| RIN to stage 1 | elv_dly_l1 | DIN wire and dlhq_1 setup | 484, 180 ps, 63% | 277, 118 ps, 57% |
+| stage 1 to 2 | two elv_dly_l1 per nibble, joined in elv_c2 | dlhq_1 D to Q and wire | 968, 357 ps, 63% | 554, 238 ps, 57% |
+| stage 2 to ROUT | one elv_dly_l4 per nibble, joined in an and3 | dlhq_1 D to Q into 50 fF | 1552, 534 ps, 66% | 850, 352 ps, 59% |
 
 The controllers and the join add to each request on top of T. The output delay is the long member
 because ROUT also carries the setup that the receiver needs over the channel wires outside the block.
 The routed margins below, measured from the sender's edge, are larger still.
 
-In the routed block at ss, summed from the Liberty tables for stage 2, the request from RIN runs through u_rin_dly
+The routed block of the closing commit gives these figures from bundling.tcl, in ns from the sender's
+edge, and passes the check at every corner:
+
+| Corner | Stage 1 margin, (T - t)/T | Stage 2 | Output | Setup slack, stage 1 and 2 | ROUT fall to DOUT change |
+|---|---|---|---|---|---|
+| tt | 0.296, 99.9% | 1.076, 81.5% | 2.178, 78.3% | 0.567 and 1.376 | 0.192 |
+| ss | 0.507, 100% | 1.926, 84.1% | 3.927, 80.9% | 0.980 and 2.429 | 0.300 |
+| sf_cold | 0.334, 99.9% | 1.231, 77.1% | 2.436, 72.4% | 0.678 and 1.607 | 0.298 |
+
+We checked the method once against a sum of Liberty table values, on the routed block of 07a2e48,
+whose elv_dly had no MP3 yet. There, at ss, the stage 2 request from RIN ran through u_rin_dly
 (465.3 ps), u_ctl1 (491.6), u_req2_lo_0 (410.1), u_req2_lo_1 (431.6) and the join (304.7): 2103.4 ps of
 Liberty table values at the slews and effective loads that OpenSTA reports, and 1.2 ps of wire, 2104.6 ps
 in all. The latest data, DIN[2] rising through u_lat1_2 (dlhq_1 D to Q 371.7 ps at a 100 ps slew and
-13.3 fF), arrives at 372.9 ps with its wires, so (T - t)/T is 82.3%, as bundling.tcl prints (2.105, 0.373
-and 82.3%). The routed elv_dly_l1 rises in 410 to 465 ps against 442 ps at a 50 ps ramp, because its input slews
-are 100 to 183 ps. The hand sum was made from the build of 07a2e48.
+13.3 fF), arrived at 372.9 ps with its wires, so (T - t)/T was 82.3%, as bundling.tcl printed (2.105, 0.373
+and 82.3%). The routed elv_dly_l1 rose in 410 to 465 ps there, against 442 ps at a 50 ps ramp, because
+its input slews were 100 to 183 ps.
 
 The routed margins show that the stage 1 to 2 chain is not what keeps stage 2 bundled in this block,
 because the request also runs through the input delay and ctl1 while the data runs through the open
@@ -75,7 +85,7 @@ stage 1 latch. The chains are kept at the sizes above, so that each stage is bun
 
 ROUT is the AND of the two branches and of the stage 2 controller itself, so it falls as soon as the
 controller falls, about one gate ahead of the stage 2 latches reopening. DOUT therefore holds until
-ROUT has fallen. The branch outputs fall within 213 ps at ss (doc/row_cells.md), well before the
+ROUT has fallen. The branch outputs fall within 250 ps at ss (doc/row_cells.md), well before the
 receiver can lower AOUT and let the controller rise again through an inverter and elv_c2r, so a new ROUT
 always waits for the full delay.
 
@@ -126,6 +136,6 @@ glue/bundling.tcl`). tests/test_bundling.py runs them on each limit and just und
 of the worst-of choices, then the routed block at the three corners and bad inputs. It also routes a copy
 with tests/faults/pipe2_short_request.patch (one elv_dly_l1 a branch) through ORFS, beside the clean block
 of `make glue`. The
-check passes the planted copy, with (T - t)/T of 69 to 78% at stage 2, because the stage 2 request also
+check passes the planted copy, with (T - t)/T of 69 to 78% at stage 2 on the routed block of 07a2e48, because the stage 2 request also
 runs through the input delay and ctl1, while the data has run through the open stage 1 latch since RIN
 rose. That test is therefore an expected failure.
