@@ -15,7 +15,10 @@ Icarus testbenches, and runs the bkfa, bkfa_energy, bypass and model benches at 
 | Run | Wall time | CPU time (user + sys) |
 |---|---|---|
 | 8 cores | 10 min 46 s | 34.5 core-minutes |
-| 2 cores (`taskset -c 0,1`) | TWO_WALL | TWO_CPU |
+| 2 cores (`taskset -c 0,1`) | 21 min 35 s | 35.7 core-minutes |
+
+Commit e76b8ba then added MP3 to elv_dly and 18 history cases to pytest (33 s). Its clean-clone run on
+8 cores took 11 min 36 s and 36.1 core-minutes, with pytest at 216 s.
 
 The last runs of the previous issue (commit da6592c, elv_bkfa alone) took 4 min 16 s on 8 cores and
 7 min 10 s on 2, at 14.4 and 13.0 core-minutes.
@@ -23,7 +26,7 @@ The last runs of the previous issue (commit da6592c, elv_bkfa alone) took 4 min 
 ## Items
 
 The signoff checks run in parallel with each other, so their times overlap and do not add up to the
-whole. The 8-core column is from the run above, and so is the 2-core column unless a note says
+whole. On 2 cores drc and routed wait for the simulations, so their times there are mostly waiting. The 8-core column is from the run above, and so is the 2-core column unless a note says
 otherwise.
 
 | Item | 8 cores | 2 cores | Notes |
@@ -33,16 +36,16 @@ otherwise.
 | characterisation, whole library | see below | see below | one ngspice process a cell and corner, 15 in all, in parallel up to the core count |
 | ORFS, elv_pipe2 | 1 min 49 s | | 2.3 core-minutes, on 4 cores (`taskset -c 2-5`) of a machine whose other cores ran the 2-core CI; NUM_CORES is at most 4 |
 | bundling check, three corners | 2 s | | |
-| ctest, 36 tests | 4.6 s | TWO_CTEST | |
-| pytest | 191 s | TWO_PYTEST | 684 tests and 5 expected failures; tests/test_bundling.py routes the planted short request through ORFS, about 100 s of it |
-| signoff drc | 6 s | TWO_DRC | |
-| signoff lvs, pex, lef, original, rebuilt, lock, liberty | 3 s or less each | TWO_SMALL | |
-| signoff abutment | 73 s | TWO_ABUT | 500 junctions of the four row cells and three kit cells |
-| signoff routed | 12 s | TWO_ROUTED | DRC and LVS of elv_pipe2 |
-| signoff logic | 92 s | TWO_LOGIC | five cells at three corners |
-| signoff arcs | 151 s | TWO_ARCS | 522 items |
-| signoff spec | 149 s | TWO_SPEC | four benches at three corners |
-| signoff faults | 58 s | TWO_FAULTS | two planted faults, each a copy built and simulated at three corners |
+| ctest, 36 tests | 4.6 s | 6.4 s | |
+| pytest | 191 s | 189 s | 684 tests and 5 expected failures; tests/test_bundling.py routes the planted short request through ORFS, about 100 s of it |
+| signoff drc | 6 s | 300 s | |
+| signoff lvs, pex, lef, original, rebuilt, lock, liberty | 3 s or less each | 4 s or less each | |
+| signoff abutment | 73 s | 52 s | 500 junctions of the four row cells and three kit cells |
+| signoff routed | 12 s | 292 s | DRC and LVS of elv_pipe2 |
+| signoff logic | 92 s | 480 s | five cells at three corners |
+| signoff arcs | 151 s | 662 s | 522 items |
+| signoff spec | 149 s | 676 s | four benches at three corners |
+| signoff faults | 58 s | 105 s | two planted faults, each a copy built and simulated at three corners |
 
 ## Characterisation
 
