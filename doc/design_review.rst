@@ -458,3 +458,9 @@ the reader's. Findings 46 and 47 came up while we built the block and the tests.
      - Low
      - Those comparisons give ``abs=0``.
      - tests/test_char.py, tests/test_bypass.py and tests/test_dly_hand.py.
+   * - 48
+     - The elv_dly note gave Y a small gate's slope, but its rise slows with the delay, and no note
+       said Icarus applies our specify delays only with -gspecify.
+     - Low
+     - Corrected from the committed Liberty and glue/sim.py.
+     - doc/row_cells.md, glue/README.md and README.md.

@@ -21,7 +21,10 @@ The areas are signoff's CELL.area_um2. For comparison, the kit's sg13g2_dlygate4
 elv_dly delays the rising edge of its input and passes the falling edge almost at once, which is what a
 4-phase bundled-data request needs. The first stage is an inverter whose pull-down runs through MN1
 (gate A) and the long nMOS MNL, whose gate is tied to VDD. The second stage is a plain inverter, so Y
-follows A and has the slope of a small gate whatever the delay.
+follows A. Its rising edge follows the slow fall of x and slows with the delay. At a 50 ps rail-to-rail
+input ramp and 5 fF, the Liberty in lib/ (written by char/ on the build of e76b8ba) gives a rise
+transition, 20 to 80%, of 98 ps for elv_dly_l1 and 220 ps for elv_dly_l4 at tt (166 and 396 ps at ss),
+and falling edges of 52 and 53 ps at tt.
 
 | Device | Net | W (um) | L (um) |
 |---|---|---|---|

@@ -112,11 +112,12 @@ ELV_LIBS points it at another folder of our Liberty files.
 the kit's Verilog, from each of the 8 power-up states of ctl1, ctl2 and the join. Each run sends 20
 seeded tokens with random pauses, one in sixteen long, and the receiver checks them in order and
 refuses a DOUT change while ROUT is high. The kit's cells have no delay, so our cells' specify delays
-are what keeps each request behind its data. The script then runs four cases that must fail: no reset
-from the state with only ctl2 set, a receiver that lowers AOUT before ROUT falls, a checker on the wrong
-seed, and the cells without their specify delays. `python3 glue/sim.py routed` runs the same states on
-6_final.v, first without delays on the kit cells and then with SDF from OpenSTA and the routed SPEF at
-tt and ss.
+are what keeps each request behind its data. Icarus applies specify delays only with -gspecify, which
+glue/sim.py passes. Without it our cells have no delay and the data races its request. The script then
+runs four cases that must fail: no reset from the state with only ctl2 set, a receiver that lowers AOUT
+before ROUT falls, a checker on the wrong seed, and the cells without their specify delays.
+`python3 glue/sim.py routed` runs the same states on 6_final.v, first without delays on the kit cells
+and then with SDF from OpenSTA and the routed SPEF at tt and ss.
 
 `CORNER=ss sta -no_init -exit glue/bundling.tcl` checks the routed block with its SPEF at tt, ss or
 sf_cold. For each stage it prints the latest data at the latches and the earliest request at the
